@@ -1,0 +1,40 @@
+* channel fixture: supplies, clock, enable, reference, input source and receiver
+.include ../spice/torrent_bridge.spice
+xdut inp inn clk en vref outp outn vbat vdda agnd pgnd torrent_bridge
+
+* supplies
+Vbat_src vbat_cell 0 {vbat}
+Rbat vbat_cell vbat 0.1
+Cbat vbat bat_esr 4.7u
+Rbat_esr bat_esr 0 0.01
+Vdda_src vdda_cell 0 {vdd}
+Rdda vdda_cell vdda 0.5
+Cdda vdda dda_esr 1u
+Rdda_esr dda_esr 0 0.02
+Vagnd agnd 0 0
+Vpgnd pgnd 0 0
+
+* reference, clock and enable
+* The clock is gated off for 20 us from t_stop; benches that keep it running leave t_stop past their end.
+Vref_src vref_src 0 0.9
+Rref_src vref_src vref 100
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 0.624u 1.25u)
+Vclk_gate clk_gate 0 pwl(0 1 {t_stop} 1 {t_stop+1n} 0 {t_stop+20u} 0 {t_stop+20u+1n} 1)
+Bclk clk_drive 0 v=v(clk_src)*v(clk_gate)
+Rclk clk_drive clk 100
+Ven en_src 0 pulse(0 {vdd} {t_en} 2n 2n 1 2)
+Ren en_src en 1k
+
+* input from 1 kohm sources
+Vinp inp_src 0 sin({vcm_in} {amp/2} {tone} 0 0 0)
+Rinp inp_src inp 1k
+Vinn inn_src 0 sin({vcm_in} {amp/2} {tone} 0 0 180)
+Rinn inn_src inn 1k
+
+* receiver
+Vsense outp load_a 0
+Rload load_a load_b 32
+Lload load_b outn 100u
+
+.save v(outp) v(outn) i(vsense) v(vbat) i(vbat_src) v(vdda) i(vdda_src) v(inp) v(inn) v(en)
+.save v(xdut.tri_clk) v(xdut.hold) v(xdut.tri) v(xdut.vop) v(xdut.von) v(xdut.vip) v(xdut.vin)

@@ -1,0 +1,16 @@
+* clock-loss bench: the clock stops for 20 us with a signal present
+.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=112u
+.include channel.inc
+.save v(xdut.clk_ok) v(xdut.run)
+
+.control
+set filetype=binary
+tran 10n {t_stop+22u}
+write channel.raw
+let iabs = abs(i(vsense))
+meas tran i_late max iabs from={t_stop+15u} to={t_stop+20u}
+meas tran t_okfall when v(xdut.clk_ok)=0.9 fall=1 from={t_stop}
+let i_late_ma = i_late*1000
+let clk_ok_fall_us = (t_okfall - t_stop)*1e6
+print i_late_ma clk_ok_fall_us
+.endc

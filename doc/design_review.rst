@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by working concrete
+cases through it at the worst corner with real loads. Each fault below was shown by a hand
+calculation. The table keeps the failing case, its severity, the fix now in the design and the test
+or run that covers it. "Pending" means that the covering test belongs to a part that is not built
+yet, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A first-order loop leaves every odd dead-time harmonic to 20 kHz at one level, since both
+       fall as 1/n. At 3.6 V, 16 mW, 1 kHz and 82 kHz crossover THD is -64 dB at 5 ns of dead
+       time, against the -70 dB row.
+     - high
+     - Capacitive T feedback with a zero at 40 kHz (``loopnet``). Dead time of 1.5 to 4 ns at
+       3.6 V. THD budgeted as the RSS of all harmonics to 20 kHz.
+     - Pending: the model's ``thd`` row, the bridge error-per-edge sweep and the model's dead-time
+       sweep come with the model. ``benches/bridge.sp`` prints the dead time now.
+   * - R2
+     - Fitting each integrator output between its own comparator's edges blends in the other
+       output's edges, so a ratio of 0.45 read about 0.13 and a channel at 1.0 would pass.
+     - high
+     - Both waveforms are cut at every edge of either bridge output and at every triangle vertex,
+       and the piece after each edge of the watching output is fitted over its middle 80 %.
+     - ``tests/test_ripple.py``: a synthetic BD waveform reads 0.45 and 0.72 with the integrator
+       slopes scaled by 1.6, and the blended fit reads low. The ``ripple`` bench at every corner.
+   * - R3
+     - Mute with both low sides on leaves the OTA inputs at 0.53 to 0.67 V, where the NMOS pair is
+       off and the loop locks up at release.
+     - high
+     - Mute switches both bridges in phase at 50 % duty, timed like the comparators at zero input,
+       and hands over where both comparators agree with it.
+     - ``startup`` bench prints the lowest OTA input common mode during mute: rows
+       ``mute_common_mode`` (tt) and ``mute_common_mode_low_input`` (ss, 0.8 V input common mode).
+   * - R4
+     - With VBAT present and VDDA off, or with the clock stopped, the bridges can hold opposite
+       states and put VBAT/32 ohm into the receiver.
+     - high
+     - A VBAT-domain VDDA-good sensor in ``predrv`` holds both low sides on, run falls at once with
+       en, and the triangle watchdog drops run within 10 us of a stopped clock.
+     - ``sequence`` bench (row ``sequence_current``) and ``clkstop`` bench (rows
+       ``clock_loss_current`` and ``clock_watchdog``), at ss and ff.
+   * - R5
+     - The OTA input common mode reaches 0.94 V and 1.59 V at the ends of battery, input common
+       mode and corner, outside the first range of 0.95 to 1.55 V.
+     - medium
+     - OTA input common-mode range of 0.90 to 1.60 V at VDDA = 1.71 V at both temperature ends.
+     - Pending: an OTA common-mode sweep row. The ``power`` and ``ripple`` benches run at every
+       corner.
+   * - R6
+     - The triangle amplitude does not cancel and reached 0.36 to 1.44 V at ff and -20 C, outside
+       the comparator's and the OTA's ranges.
+     - medium
+     - Nominal Vtp of 0.7 V, comparator input range of 0.35 to 1.45 V, delay specified at
+       0.28 V/us at ss.
+     - ``benches/trigen.sp`` and ``benches/cmp_delay.sp``, run by hand at tt, ss and ff.
+   * - R7
+     - The triangle level servo has no DC operating point with tri_clk static, so an AC bench
+       measures the V-to-I amplifier alone.
+     - medium
+     - ``trigen_loop`` takes the V-to-I loop from AC and the servo from the overshoot of the
+       per-period mean of tri after a 1 pC charge step.
+     - ``trigen_pm`` row at every corner. The planted fault on the servo capacitor is pending.
+   * - R8
+     - At 1.5 CPU seconds per microsecond the channel runs alone take 22 minutes of CI on 8 cores.
+     - medium
+     - 40 us of settling, the mute counter stops after release, bridge devices as few instances
+       with nf, and the channel's rate is measured.
+     - The README gives the measured rate and the whole CI time.
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - In mute the integrator has no differential feedback, so an OTA offset of 4.5 mV or 5 mV of
+       DC at the input winds it up past the triangle within 80 us. The comparators then never agree
+       and the channel never leaves mute.
+     - high
+     - ``hold`` from ``ctrl`` closes transmission gates in ``loopnet`` that put 500 kohm across
+       each integrator during mute, so its differential state stays within a few times the offset
+       and starts near zero at hand-over.
+     - ``offset`` bench with its 10 mismatch samples fails unless hand-over happens.
+   * - C2
+     - The offset and start-up figures could pass while the channel is still muted, since both
+       outputs are then identical and switch correctly.
+     - high
+     - ``torrentmeas.bench`` finds hand-over from the fall of ``hold`` and fails when it never
+       comes. Offset and idle windows start 40 us after hand-over, and start-up counts to a settled
+       output after it.
+     - ``tests/test_bench.py`` (a run that stays muted must fail), and the ``offset``, ``idle``
+       and ``startup`` rows.
+   * - C3
+     - The PSRR row is judged on the model, which takes no OTA common-mode rejection. A sample
+       with 55 dB of CMRR gives 61 dB of PSRR while the model would print 68 dB.
+     - high
+     - The model must take each sample's OTA input offset against input common mode around the
+       3.6 V operating point and use it in its PSRR run.
+     - Pending with the model.

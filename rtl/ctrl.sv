@@ -1,0 +1,68 @@
+// Channel sequencer: clock divider, enable synchroniser, mute pattern and hand-over.
+// tri_clk is clk divided by two and sets the triangle's direction (high = rising). While muted,
+// both bridges get the pattern that the comparators would give at zero input, which toggles in the
+// middle of each ramp, so the bridge common mode sits at VBAT/2 and the integrator inputs reach their
+// operating point. After 32 carrier periods pwm is handed to the comparators at a triangle vertex
+// where both comparators agree with the pattern, and hold releases the integrator at the same edge.
+module ctrl (
+    input  logic clk,
+    input  logic en,
+    input  logic clk_ok,
+    input  logic cmp_p,
+    input  logic cmp_n,
+    output logic tri_clk,
+    output logic pwm_p,
+    output logic pwm_n,
+    output logic run,
+    output logic hold
+);
+    localparam int MuteClocks = 64;
+
+    logic enabled;
+    logic [1:0] sync;
+    logic go;
+    logic pattern_q;
+    logic pattern;
+    logic [6:0] count;
+    logic done;
+    logic sel;
+
+    assign enabled = en & clk_ok;
+
+    // divider runs whenever en is high, so the triangle can come into range before clk_ok
+    always_ff @(posedge clk or negedge en)
+        if (!en) tri_clk <= 1'b0;
+        else tri_clk <= ~tri_clk;
+
+    // mid-ramp copy of tri_clk
+    always_ff @(negedge clk or negedge en)
+        if (!en) pattern_q <= 1'b0;
+        else pattern_q <= tri_clk;
+
+    assign pattern = ~pattern_q;
+
+    // reset synchroniser
+    always_ff @(posedge clk or negedge enabled)
+        if (!enabled) sync <= 2'b00;
+        else sync <= {sync[0], 1'b1};
+
+    assign go = sync[1];
+
+    // mute counter, stops once done
+    assign done = count == 7'(MuteClocks);
+
+    always_ff @(posedge clk or negedge go)
+        if (!go) count <= '0;
+        else if (!done) count <= count + 7'd1;
+
+    // Hand-over samples the comparators directly at the triangle vertex, where neither can be
+    // switching, so no synchroniser stage (and its extra period of delay) is put in front.
+    always_ff @(posedge clk or negedge go)
+        if (!go) sel <= 1'b0;
+        else if (done && cmp_p == pattern && cmp_n == pattern) sel <= 1'b1;
+
+    assign pwm_p = sel ? cmp_p : pattern;
+    assign pwm_n = sel ? cmp_n : pattern;
+    assign run = enabled & go;
+    assign hold = ~sel;
+endmodule

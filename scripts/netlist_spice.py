@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Write a synthesised JSON netlist as a SPICE subcircuit of the kit's standard cells."""
+
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+SUPPLIES = {"VPWR": "vdda", "VPB": "vdda", "VGND": "agnd", "VNB": "agnd"}
+# outputs that a cell may leave open
+SPARE_OUTPUTS = {"HI", "LO", "Q_N"}
+
+
+def cell_pins(library):
+    """Pin order of every .subckt in the kit's SPICE file."""
+    pins = {}
+    text = Path(library).read_text().replace("\n+", " ")
+    for name, ports in re.findall(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", text):
+        pins[name] = [port for port in ports.split() if "=" not in port]
+    return pins
+
+
+def net_names(module):
+    names = {}
+    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
+        for index, bit in enumerate(net["bits"]):
+            if bit not in names:
+                wide = len(net["bits"]) > 1
+                names[bit] = re.sub(r"[^\w]", "_", f"{name}_{index}" if wide else name).strip("_")
+    return names
+
+
+def write(module_name, module, pins, wire_ff):
+    names = net_names(module)
+    ports = [name for name in module["ports"]]
+    lines = [f"* {module_name} as sky130_fd_sc_hd cells, written by scripts/netlist_spice.py from the Yosys netlist",
+             f".subckt {module_name} {' '.join(ports)} vdda agnd"]
+    fanout = {}
+    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in pins:
+            raise SystemExit(f"netlist_spice: cell {kind} is not in the kit's SPICE file")
+        nodes = []
+        for pin in pins[kind]:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None and pin in SPARE_OUTPUTS:
+                nodes.append(f"open_{index}_{pin.lower()}")
+                continue
+            if bits is None or len(bits) != 1 or not isinstance(bits[0], int):
+                raise SystemExit(f"netlist_spice: pin {pin} of {name} ({kind}) is unconnected or constant")
+            nodes.append(names[bits[0]])
+            fanout[names[bits[0]]] = fanout.get(names[bits[0]], 0) + 1
+        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+
+    # estimated wire loads, 1 fF a pin plus 2 fF of route
+    for net in sorted(fanout):
+        lines.append(f"Cw_{net} {net} agnd {wire_ff * fanout[net] + 2:g}f")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("json")
+    parser.add_argument("spice")
+    parser.add_argument("--top", default="ctrl")
+    parser.add_argument("--wire-ff", type=float, default=1.0)
+    arguments = parser.parse_args()
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    design = json.loads(Path(arguments.json).read_text())
+    if arguments.top not in design["modules"]:
+        raise SystemExit(f"netlist_spice: no module {arguments.top} in {arguments.json}")
+    Path(arguments.spice).write_text(write(arguments.top, design["modules"][arguments.top], cell_pins(library), arguments.wire_ff))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

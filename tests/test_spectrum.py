@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from torrentmeas import spectrum
+from torrentmeas.waveform import MeasureError
+
+
+def uneven_time(stop, count=20000, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate([[0], np.cumsum(steps)]) * stop / steps.sum() * 1.02
+
+
+def test_sine_amplitude_on_uneven_steps():
+    tone = 1e3
+    time = uneven_time(2e-3)
+    signal = 0.3 + 1.25 * np.sin(2 * np.pi * tone * time + 0.4)
+    amplitudes = spectrum.harmonics(time, signal, tone, 0.2e-3, 1)
+    assert amplitudes[0] == pytest.approx(1.25, rel=1e-4)
+    assert np.all(amplitudes[1:] < 1e-4)
+
+
+def test_known_third_harmonic():
+    tone = 1e3
+    time = uneven_time(3e-3)
+    signal = np.sin(2 * np.pi * tone * time) - 0.01 * np.cos(2 * np.pi * 3 * tone * time)
+    amplitudes = spectrum.harmonics(time, signal, tone, 0.5e-3, 2)
+    assert amplitudes[2] == pytest.approx(0.01, rel=1e-3)
+    assert spectrum.thd(amplitudes) == pytest.approx(0.01, rel=1e-3)
+    assert spectrum.thd_db(amplitudes) == pytest.approx(-40, abs=0.01)
+
+
+def test_square_wave_harmonics():
+    tone = 1e3
+    time = np.linspace(0, 1e-3, 400001)
+    signal = np.where((time * tone) % 1 < 0.5, 1.0, -1.0)
+    amplitudes = spectrum.harmonics(time, signal, tone, 0.0, 1)
+    assert amplitudes[0] == pytest.approx(4 / np.pi, rel=1e-3)
+    assert amplitudes[1] < 1e-3
+    assert amplitudes[2] == pytest.approx(4 / (3 * np.pi), rel=1e-3)
+    odd = np.arange(3, 21, 2)
+    assert spectrum.thd(amplitudes) == pytest.approx(np.sqrt(np.sum(1 / odd ** 2)), rel=2e-3)
+
+
+def test_harmonics_stop_at_20_khz():
+    time = np.linspace(0, 1e-3, 1001)
+    assert spectrum.harmonics(time, np.sin(2e3 * np.pi * time), 1e3, 0, 1).size == 20
+    assert spectrum.harmonics(time, np.sin(2e3 * np.pi * time), 4e3, 0, 1).size == 5
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError, match="outside"):
+        spectrum.harmonics(time, np.sin(2e3 * np.pi * time), 1e3, 0.5e-3, 1)
+
+
+def test_fractional_periods_refused():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError, match="whole"):
+        spectrum.harmonics(time, np.sin(2e3 * np.pi * time), 1e3, 0, 0.5)
+
+
+def test_thd_needs_a_fundamental():
+    with pytest.raises(MeasureError):
+        spectrum.thd([0.0, 0.1])

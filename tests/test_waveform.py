@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from torrentmeas import waveform
+from torrentmeas.waveform import MeasureError
+
+
+def pulses(rises, falls, stop=10e-6, step=1e-9, high=1.8):
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level[(time >= rise) & (time < fall)] = high
+    return time, level
+
+
+def test_edges_in_order_and_sense():
+    time, level = pulses([1e-6, 5e-6], [3e-6, 8e-6])
+    rising, falling = waveform.edges(time, level, 0.54, 1.26)
+    assert rising == pytest.approx([1e-6, 5e-6], abs=2e-9)
+    assert falling == pytest.approx([3e-6, 8e-6], abs=2e-9)
+
+
+def test_glitch_below_hysteresis_is_no_edge():
+    time, level = pulses([1e-6], [3e-6])
+    level[(time > 5e-6) & (time < 5.1e-6)] = 1.0
+    rising, falling = waveform.edges(time, level, 0.54, 1.26)
+    assert rising.size == 1 and falling.size == 1
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 1, 101)
+    signal = np.sin(2 * np.pi * time)
+    assert waveform.crossings(time, signal, 0.5, 1) == pytest.approx([1 / 12], abs=2e-3)
+    assert waveform.crossings(time, signal, 0.5, -1) == pytest.approx([5 / 12], abs=2e-3)
+
+
+def test_bad_periods_both_orders():
+    bounds = np.arange(0, 11) * 1e-6
+    good = (bounds[:-1] + 0.2e-6, bounds[:-1] + 0.7e-6)
+    extra_rise = np.sort(np.append(good[0], 3.5e-6))
+    extra_fall = np.sort(np.append(good[1], 3.4e-6))
+    missing = (np.delete(good[0], 6), np.delete(good[1], 6))
+    assert waveform.count_bad_periods(bounds, good, good) == (0, 10)
+    assert waveform.count_bad_periods(bounds, (extra_rise, extra_fall), good) == (1, 10)
+    assert waveform.count_bad_periods(bounds, good, (extra_rise, extra_fall)) == (1, 10)
+    assert waveform.count_bad_periods(bounds, missing, (extra_rise, extra_fall)) == (2, 10)
+    assert waveform.count_bad_periods(bounds, (extra_rise, extra_fall), missing) == (2, 10)
+
+
+def test_bad_periods_need_a_period():
+    with pytest.raises(MeasureError):
+        waveform.count_bad_periods([1e-6], ([], []))
+
+
+def test_mean_window():
+    time, level = pulses([2e-6], [4e-6])
+    assert waveform.mean(time, level, 1e-6, 5e-6) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_backwards_time_fails():
+    with pytest.raises(MeasureError):
+        waveform.check([0, 2, 1], [0, 0, 0])

@@ -1,0 +1,1 @@
+"""Measurements of the torrent-bridge benches."""

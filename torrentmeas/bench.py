@@ -1,0 +1,186 @@
+"""Figures of the whole-channel benches, from the raw file that each deck writes.
+
+Run as: python3 -m torrentmeas.bench BENCH [--raw FILE] [options]; it prints 'name = number' lines."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import power, raw, ripple, spectrum, waveform
+from .waveform import MeasureError
+
+LOAD_OHMS = 32.0
+SETTLE = 40e-6
+
+
+def vector(plot, name):
+    for key in (name, f"v({name})", f"i({name})", f"{name}#branch", f"i({name.removesuffix('#branch')})"):
+        if key.lower() in plot.data:
+            return plot.data[key.lower()]
+    raise MeasureError(f"no vector {name} in the raw file; it has {', '.join(plot.variables)}")
+
+
+class Channel:
+    """Named waveforms of one channel run, with the supply levels for logic thresholds."""
+
+    def __init__(self, path, vdda, vbat):
+        self.plot = raw.read_plot(path, "transient")
+        self.time = self.plot["time"]
+        self.vdda, self.vbat = vdda, vbat
+
+    def __getitem__(self, name):
+        return vector(self.plot, name)
+
+    def logic_edges(self, name, supply=None):
+        supply = self.vdda if supply is None else supply
+        return waveform.edges(self.time, self[name], 0.3 * supply, 0.7 * supply)
+
+    def periods(self):
+        """Carrier period boundaries: rising edges of tri_clk."""
+        return self.logic_edges("xdut.tri_clk")[0]
+
+    def handover(self):
+        """Time at which hold falls, so the comparators drive the bridge."""
+        falls = self.logic_edges("xdut.hold")[1]
+        if falls.size == 0:
+            raise MeasureError("the channel never left mute (hold never fell)")
+        return float(falls[0])
+
+    def record(self, tone, periods=1):
+        """Start and stop of whole tone periods after hand-over and settling."""
+        start = self.handover() + SETTLE
+        stop = start + periods / tone
+        if stop > self.time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the run ends at {self.time[-1] * 1e6:.1f} us, before the record ends at {stop * 1e6:.1f} us")
+        return start, stop
+
+    def load_current(self):
+        return self["vsense#branch"]
+
+    def supply_power(self, start, stop):
+        """Power drawn from the battery and from VDDA; source currents flow out of the + node."""
+        battery = -power.mean_power(self.time, self["vbat"], self["vbat_src#branch"], start, stop)
+        analog = -power.mean_power(self.time, self["vdda"], self["vdda_src#branch"], start, stop)
+        return battery, analog
+
+    def bad_periods(self, start, stop):
+        bounds = self.periods()
+        bounds = bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
+        return waveform.count_bad_periods(bounds, self.logic_edges("outp", self.vbat), self.logic_edges("outn", self.vbat))
+
+
+def tone_figures(channel, tone):
+    start, stop = channel.record(tone)
+    current = spectrum.harmonics(channel.time, channel.load_current(), tone, start, 1)
+    return start, stop, current
+
+
+def efficiency(channel, tone):
+    start, stop, current = tone_figures(channel, tone)
+    output = spectrum.harmonics(channel.time, channel["outp"] - channel["outn"], tone, start, 1)[0]
+    source = spectrum.harmonics(channel.time, channel["inp"] - channel["inn"], tone, start, 1)[0]
+    load = power.load_power(current[0], LOAD_OHMS)
+    battery, analog = channel.supply_power(start, stop)
+    return {"pload_mw": load * 1e3, "eff_pct": 100 * load / (battery + analog), "gain_db": 20 * np.log10(output / source),
+            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current)}
+
+
+def output_power(channel, tone):
+    start, stop, current = tone_figures(channel, tone)
+    bad, periods = channel.bad_periods(start, stop)
+    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad}
+
+
+def slope(channel, tone):
+    start, stop = channel.record(tone)
+    time = channel.time
+    outp = channel.logic_edges("outp", channel.vbat)
+    outn = channel.logic_edges("outn", channel.vbat)
+    clock = np.concatenate(channel.logic_edges("xdut.tri_clk"))
+    tops = ripple.vertices(time, channel["xdut.tri"], clock)
+    cuts = np.concatenate([*outp, *outn, tops])
+    worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], [(channel["xdut.vop"], np.concatenate(outp)),
+                                                                    (channel["xdut.von"], np.concatenate(outn))], cuts, start, stop)
+    bad, periods = channel.bad_periods(start, stop)
+    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods}
+
+
+def idle(channel, tone):
+    start = channel.handover() + SETTLE
+    stop = start + 20 / 400e3
+    if stop > channel.time[-1] * (1 + 1e-9):
+        raise MeasureError("the run ends before 20 carrier periods after settling")
+    battery, analog = channel.supply_power(start, stop)
+    bad, periods = channel.bad_periods(start, stop)
+    return {"idle_mw": (battery + analog) * 1e3, "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "bad_periods": bad}
+
+
+def offset(channel, tone):
+    start = channel.handover() + SETTLE
+    stop = start + 20 / 400e3
+    if stop > channel.time[-1] * (1 + 1e-9):
+        raise MeasureError("the run ends before 20 carrier periods after settling")
+    difference = waveform.mean(channel.time, channel["outp"] - channel["outn"], start, stop)
+    return {"offset_mv": abs(difference) * 1e3}
+
+
+def startup(channel, tone):
+    """Time from en to the first carrier period after which every per-period mean of the output
+    stays within 20 mV of the final one and no period is bad; counted only after hand-over."""
+    time = channel.time
+    enable = channel.logic_edges("en")[0]
+    if enable.size == 0:
+        raise MeasureError("en never rose")
+    begin, handover = float(enable[0]), channel.handover()
+    bounds = channel.periods()
+    bounds = bounds[bounds >= handover]
+    if bounds.size < 12:
+        raise MeasureError("fewer than 11 carrier periods after hand-over")
+    difference = channel["outp"] - channel["outn"]
+    means = np.array([waveform.mean(time, difference, left, right) for left, right in zip(bounds[:-1], bounds[1:])])
+    final = means[-10:].mean()
+    bad = np.zeros(means.size, dtype=bool)
+    for rising, falling in (channel.logic_edges("outp", channel.vbat), channel.logic_edges("outn", channel.vbat)):
+        bad |= (np.histogram(rising, bins=bounds)[0] != 1) | (np.histogram(falling, bins=bounds)[0] != 1)
+    wrong = (np.abs(means - final) > 20e-3) | bad
+    if wrong[-10:].any():
+        raise MeasureError("the output has not settled by the end of the run")
+    last = np.nonzero(wrong)[0]
+    settled = bounds[last[-1] + 1] if last.size else bounds[0]
+    common = 0.5 * (channel["xdut.vip"] + channel["xdut.vin"])
+    during = (time >= begin + 20e-6) & (time <= handover)
+    if not during.any():
+        raise MeasureError("mute ended within 20 us of en")
+    return {"settle_us": (settled - begin) * 1e6, "handover_us": (handover - begin) * 1e6, "mute_cm_min_v": float(common[during].min())}
+
+
+BENCHES = {"efficiency": efficiency, "power": output_power, "ripple": slope, "idle": idle, "offset": offset, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="torrentmeas.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--raw", help="raw file (default: channel.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--tone", type=float, default=4e3)
+    arguments = parser.parse_args(argv)
+    path = Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", "."), "channel.raw"))
+    try:
+        vdda, vbat = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VBAT"))
+    except (KeyError, ValueError):
+        print("Error: SIGNOFF_VDD and SIGNOFF_VBAT must give the corner's supplies", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments.bench](Channel(path, vdda, vbat), arguments.tone)
+    except (MeasureError, raw.RawError) as error:
+        print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

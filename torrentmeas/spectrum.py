@@ -1,0 +1,51 @@
+"""Harmonic analysis over whole periods of a tone."""
+
+import numpy as np
+
+from .waveform import MeasureError, window
+
+
+def harmonics(time, signal, frequency, start, periods, highest=20e3):
+    """Peak amplitudes of the harmonics 1, 2, ... up to highest, by exact Fourier integrals of the
+    linearly interpolated waveform over a whole number of periods from start."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("harmonics need a whole number of periods")
+    if frequency <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    stop = start + periods / frequency
+    cut_time, cut = window(time, signal, start, stop)
+    count = int(np.floor(highest / frequency + 1e-9))
+    if count < 1:
+        raise MeasureError("no harmonic lies below the highest frequency")
+    span = stop - start
+    amplitudes = []
+    for order in range(1, count + 1):
+        omega = 2 * np.pi * order * frequency
+        amplitudes.append(abs(_fourier(cut_time - start, cut, omega)) * 2 / span)
+    return np.array(amplitudes)
+
+
+def _fourier(time, signal, omega):
+    """Integral of signal * exp(-j omega t), exact for a piecewise-linear signal."""
+    step = np.diff(time)
+    slope = np.diff(signal) / step
+    start, end = time[:-1], time[1:]
+    # integral of (a + b (t - t0)) exp(-j w t) over each segment
+    phase_start, phase_end = np.exp(-1j * omega * start), np.exp(-1j * omega * end)
+    first = (signal[:-1] * phase_start - signal[1:] * phase_end) / (1j * omega)
+    second = slope * (phase_end - phase_start) / (omega ** 2)
+    return np.sum(first + second)
+
+
+def thd(amplitudes):
+    """Root sum of squares of harmonics 2 and up over the fundamental, as a ratio."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < 2:
+        raise MeasureError("THD needs the fundamental and at least one harmonic")
+    if amplitudes[0] <= 0:
+        raise MeasureError("THD needs a fundamental")
+    return float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def thd_db(amplitudes):
+    return 20 * np.log10(thd(amplitudes))

@@ -1,0 +1,91 @@
+"""Edges, windows and carrier periods of transient waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def check(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    out = [time]
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError(f"a signal has {signal.size} points against {time.size} times")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("a signal holds a NaN or infinity")
+        out.append(signal)
+    return out
+
+
+def crossings(time, signal, level, direction):
+    """Interpolated times where signal crosses level; direction +1 rising, -1 falling, 0 both."""
+    time, signal = check(time, signal)
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    left, right = signal[index], signal[index + 1]
+    return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def edges(time, signal, low, high):
+    """Rising and falling edges with hysteresis: an edge counts once the signal passes the far level,
+    and is time-stamped where it last crossed the middle of low and high."""
+    time, signal = check(time, signal)
+    if not low < high:
+        raise MeasureError("edges need low < high")
+    middle = 0.5 * (low + high)
+    events = sorted([(moment, 1) for moment in crossings(time, signal, high, 1)] +
+                    [(moment, -1) for moment in crossings(time, signal, low, -1)])
+    mid_up, mid_down = crossings(time, signal, middle, 1), crossings(time, signal, middle, -1)
+    state = 1 if signal[0] > middle else -1
+    rising, falling = [], []
+    for moment, sense in events:
+        if sense == state:
+            continue
+        state = sense
+        marks = mid_up if sense > 0 else mid_down
+        before = marks[marks <= moment]
+        (rising if sense > 0 else falling).append(before[-1] if before.size else moment)
+    return np.array(rising), np.array(falling)
+
+
+def window(time, signal, start, stop):
+    """The part of a waveform from start to stop, with both ends interpolated."""
+    time, signal = check(time, signal)
+    if not (time[0] <= start < stop <= time[-1] * (1 + 1e-12)):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    cut_time = np.concatenate([[start], time[inside], [stop]])
+    cut = np.concatenate([[np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]])
+    return cut_time, cut
+
+
+def mean(time, signal, start, stop):
+    cut_time, cut = window(time, signal, start, stop)
+    return np.trapezoid(cut, cut_time) / (stop - start)
+
+
+def count_bad_periods(boundaries, *edge_sets):
+    """Carrier periods (between consecutive boundaries) in which any output has other than one rising and one falling edge.
+
+    edge_sets holds (rising, falling) pairs, one for each output."""
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.size < 2:
+        raise MeasureError("bad-period counting needs at least one whole period")
+    bad = np.zeros(boundaries.size - 1, dtype=bool)
+    for rising, falling in edge_sets:
+        ups = np.histogram(np.asarray(rising), bins=boundaries)[0]
+        downs = np.histogram(np.asarray(falling), bins=boundaries)[0]
+        bad |= (ups != 1) | (downs != 1)
+    return int(bad.sum()), bad.size
