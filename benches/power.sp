@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 392u
+tran 10n 420u
 write channel.raw
 .endc

@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix now in the design.
+
+## ota
+
+- **Class-AB stack starved at 90 nA.** Two regular pfet_01v8 (about 1 V of Vsg each) do not fit in 1.8 V, so the output stage ran at half current. The output devices, the floating pair and the bias stack are now LVT.
+- **A0 fell to 62.5 dB at ff and 85 C.** The LVT output PMOS needed only 0.32 V of Vsg, which pushed the cascode into triode. The output PMOS went to 40/1, the floating PMOS to 20/0.5, and the cascode reference was widened.
+- **Output common mode 30 mV low at ss, -20 C and 1.71 V.** Only 0.21 V was left between the output gates and the CMFB tail went into triode. The output NMOS is now LVT, the tail has its own low-Vdsat reference, and the CMFB pair runs in weak inversion.
+- **GBW of 8.5 MHz in the first cut.** Cc is now 0.8 pF with about 16 kohm in series, which gives 18 MHz and 76 degrees in the network.
+
+## loopnet
+
+- **Input common-mode ripple of 0.166 V pp at ff and 5.0 V** with 24.7 pF of Ccm. Ccm is now four units (32.9 pF) on each input, which gives 0.142 V pp.
+
+## cmp
+
+- **Output inverted.** There were three inverters after the gain node. The input pair gates were swapped.
+- **Offset of 5 to 9 mV.** The L = 0.5 um summing mirrors ran at different Vds. They are now L = 1 um.
+- **Mean delay of about 16 ns at tt.** The long-channel gain inverter slewed its output from a rail. It is now an L = 1 um inverter loaded by a three-high stack of the same unit, so that the two trip points track.
+
+## trigen
+
+- **Singular operating point at the self-cascode reference.** Its gates sat on a net tied to nothing. They are now tied to iref.
+- **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor is now 68 um by 68 um, which gives 0.699 V pp at tt with the comparator loads.
+
+## predrv
+
+- **Dead time of only 0.64 and 0.44 ns.** The gate-sense inverters tripped about 0.3 V early and the delay chain was short. The sense inverters are skewed harder and two long-channel inverters were added to each path.
+- **Both outputs rose to 0.97 V during a fast battery ramp at ff.** At VBAT of about 0.85 V the long sensor load was below threshold, so the sensor node lagged VBAT, read VDDA as good, and the unset level shifter turned the high side on. A 200 fF MIM capacitor from the sensor node to vbat now holds the node at VBAT during the ramp.
+
+## Benches and measurement
+
+- **Shoot-through read 14.6 pC with no overlap.** The product of the two supply currents counted the charge of the off device's output capacitance. The bridge bench now counts only while both gates are past their thresholds.
+- **Bridge Ron read wrong at ss.** 10 mA through a 100 um PMOS left the linear region. The bench now uses 50 mA through the whole bridge.
+- **ota_loop moved the OTA input common mode to 1.125 V.** The first bench drove hold high to get a DC path. It now keeps hold low (the run state) and centres the outputs with a servo behind the loop break.
+- **Triangle phase margin read wrong.** The first version subtracted the low-frequency phase. It is now 180 degrees plus the phase at crossover.
