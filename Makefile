@@ -4,33 +4,50 @@ BENCH ?= efficiency
 CORNER ?= tt
 VBAT ?=
 TEMP ?=
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl test bench signoff pending budget core model thd-long datasheet clean
+.PHONY: all ctrl venv test bench signoff pending budget core model thd-long datasheet clean
 
-all: ctrl
+all: ctrl venv
+
+# Python for the measurements and tests
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # logic
 ctrl: build/ctrl/ctrl.spice
 
-build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/synth_ctrl.tcl scripts/netlist_spice.py
+build/ctrl/ctrl.json: rtl/ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
 	CTRL_OUT=build/ctrl yosys -q -c scripts/synth_ctrl.tcl -l build/ctrl/yosys.log
-	$(PYTHON) scripts/netlist_spice.py build/ctrl/ctrl.json $@
+
+# The kit's cell netlists carry no junctions or wiring, so we simulate the cells as extracted.
+build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/extract_cells.tcl scripts/netlist_spice.py $(STAMP)
+	rm -rf build/ctrl/cells && mkdir -p build/ctrl/cells
+	cd build/ctrl/cells && CELLS="$$(../../../$(PYTHON) ../../../scripts/netlist_spice.py ../ctrl.json x --list-cells)" \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../scripts/extract_cells.tcl \
+		> ../magic.log 2>&1 </dev/null
+	$(PYTHON) scripts/netlist_spice.py build/ctrl/ctrl.json $@ --cells build/ctrl/cells
 
 # measurement tests
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner; every block is a schematic until it is drawn
 bench: ctrl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 	@echo "source: schematic (transistor netlists of every block, no drawn layout yet)"
 
 signoff: ctrl
-	signoff run $(CONFIG)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending

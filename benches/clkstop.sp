@@ -3,14 +3,15 @@
 .include channel.inc
 .save v(xdut.clk_ok) v(xdut.run)
 
+* The control section cannot read t_stop, so its times are written out: the stop is at 112 us.
 .control
 set filetype=binary
-tran 10n {t_stop+22u}
+tran 10n 134u
 write channel.raw
 let iabs = abs(i(vsense))
-meas tran i_late max iabs from={t_stop+15u} to={t_stop+20u}
-meas tran t_okfall when v(xdut.clk_ok)=0.9 fall=1 from={t_stop}
+meas tran i_late max iabs from=127u to=132u
+meas tran t_okfall when v(xdut.clk_ok)=0.9 fall=1 from=112u
 let i_late_ma = i_late*1000
-let clk_ok_fall_us = (t_okfall - t_stop)*1e6
+let clk_ok_fall_us = (t_okfall - 112u)*1e6
 print i_late_ma clk_ok_fall_us
 .endc

@@ -1,5 +1,5 @@
 * efficiency bench: 16 mW into the receiver at 4 kHz
-.param vbat=3.6 amp=0.514 tone=4k vcm_in=0.9 t_en=2u t_stop=1
+.param vbat=3.6 amp=0.508 tone=4k vcm_in=0.9 t_en=2u t_stop=1
 .include channel.inc
 .control
 set filetype=binary

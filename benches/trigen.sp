@@ -1,6 +1,7 @@
 Triangle generator at the corner, then a stopped clock
 
 .param tstop=81.875u
+.param hold=1
 
 * supplies and reference
 vdd vdda 0 {vdd}
@@ -12,9 +13,9 @@ rrf vrs vref 10k
 xbias vdda 0 en vref iota itri icmp_p icmp_n bias
 xol iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* 400 kHz clock through 100 ohm, held high from tstop
+* 400 kHz clock through 100 ohm, held from tstop (high for hold=1, low for hold=0)
 vck ck0 0 pulse(0 {vdd} 0.5u 1n 1n 1.249u 2.5u)
-bck ck1 0 v = time < tstop ? v(ck0) : v(vdda)
+bck ck1 0 v = time < tstop ? v(ck0) : hold*v(vdda)
 rck ck1 tri_clk 100
 
 xtri vdda 0 tri_clk itri vref tri clk_ok trigen
@@ -55,7 +56,10 @@ let idd_ua = -iavg*1e6
 let half = v(vdda)[0]/2
 meas tran tok when v(clk_ok)=half fall=last
 let clk_ok_fall_us = (tok - 81.875u)*1e6
-meas tran okmin min v(clk_ok) from=$&t0 to=$&t1
+meas tran okmin min v(clk_ok) from=5u to=81.8u
+meas tran trip_hi find v(tri) when v(clk_ok)=half fall=last
+let clk_ok_min_v = okmin
+let tri_trip_hi_v = trip_hi
 
 echo "vtp_v = $&vtp_v"
 echo "tri_mean_v = $&tri_mean_v"
@@ -64,5 +68,20 @@ echo "slope_down_vus = $&slope_down_vus"
 echo "slope_mismatch_pct = $&slope_mismatch_pct"
 echo "idd_ua = $&idd_ua"
 echo "clk_ok_fall_us = $&clk_ok_fall_us"
+echo "clk_ok_min_v = $&clk_ok_min_v"
+echo "tri_trip_hi_v = $&tri_trip_hi_v"
+
+* clock stopped low, tri runs down
+alterparam hold=0
+reset
+tran 2n 90u 0 5n
+let half = v(vdda)[0]/2
+meas tran toklo when v(clk_ok)=half fall=last
+meas tran trip_lo find v(tri) when v(clk_ok)=half fall=last
+let clk_ok_fall_low_us = (toklo - 81.875u)*1e6
+let tri_trip_lo_v = trip_lo
+
+echo "clk_ok_fall_low_us = $&clk_ok_fall_low_us"
+echo "tri_trip_lo_v = $&tri_trip_lo_v"
 .endc
 .end

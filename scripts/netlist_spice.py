@@ -29,7 +29,30 @@ def net_names(module):
             if bit not in names:
                 wide = len(net["bits"]) > 1
                 names[bit] = re.sub(r"[^\w]", "_", f"{name}_{index}" if wide else name).strip("_")
+                if names[bit][:1].isdigit():
+                    names[bit] = "n" + names[bit]
     return names
+
+
+def extracted_cells(folder, kinds, pins):
+    """The extracted cells, each with the kit's port order and without capacitors of zero."""
+    texts = []
+    for kind in sorted(kinds):
+        path = Path(folder, f"{kind}.spice")
+        if not path.is_file():
+            raise SystemExit(f"netlist_spice: no extracted netlist {path}")
+        lines = path.read_text().replace("\n+", " ").split("\n")
+        header = [index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {kind}")]
+        if len(header) != 1:
+            raise SystemExit(f"netlist_spice: {path} does not define {kind} once")
+        ports = lines[header[0]].split()[2:]
+        if sorted(ports) != sorted(pins[kind]):
+            raise SystemExit(f"netlist_spice: {kind} is extracted with ports {ports}, the kit has {pins[kind]}")
+        lines[header[0]] = f".subckt {kind} {' '.join(pins[kind])}"
+        body = [line for line in lines[header[0]:] if not re.match(r"(?i)^C\w*\s+\S+\s+\S+\s+0\s*$", line)]
+        end = next(index for index, line in enumerate(body) if line.lower().startswith(".ends"))
+        texts.append("\n".join(body[:end + 1]))
+    return "\n\n".join(texts) + "\n"
 
 
 def write(module_name, module, pins, wire_ff):
@@ -70,12 +93,24 @@ def main():
     parser.add_argument("spice")
     parser.add_argument("--top", default="ctrl")
     parser.add_argument("--wire-ff", type=float, default=1.0)
+    parser.add_argument("--cells", help="folder of extracted cells to append")
+    parser.add_argument("--list-cells", action="store_true", help="print the cell types used and stop")
     arguments = parser.parse_args()
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     design = json.loads(Path(arguments.json).read_text())
     if arguments.top not in design["modules"]:
         raise SystemExit(f"netlist_spice: no module {arguments.top} in {arguments.json}")
-    Path(arguments.spice).write_text(write(arguments.top, design["modules"][arguments.top], cell_pins(library), arguments.wire_ff))
+    module = design["modules"][arguments.top]
+    kinds = {cell["type"] for cell in module["cells"].values()}
+    if arguments.list_cells:
+        print(" ".join(sorted(kinds)))
+        return 0
+    pins = cell_pins(library)
+    text = write(arguments.top, module, pins, arguments.wire_ff)
+    if arguments.cells:
+        text += "\n* kit cells extracted from their layout by scripts/extract_cells.tcl\n" + extracted_cells(arguments.cells, kinds, pins)
+    Path(arguments.spice).write_text(text)
+    return 0
 
 
 if __name__ == "__main__":

@@ -47,19 +47,40 @@ xng2 tri lp sd2 agnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16
 xpg1 gd1 gd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long for low offset
 xpg2 tri gd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ matched to xpg1
 
-* window detector, about 0.3 and 1.5 V
-xpul nlo pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ weak pull-up, about 0.1 uA
-xdlo nlo tri agnd agnd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ wide so it trips near 0.3 V
-xpdl nhi iref agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ weak pull-down, about 0.1 uA
-xdhi nhi tri vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ wide so it trips near 1.5 V
+* high detector, trips near vref + 0.65 V
+xht0 sh2 iref ht1 agnd sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.76 ps=2.76 $ self-cascode like xnb0, keeps the ratio to iref
+xht1 ht1 iref ht2 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two in series, 1/20 of xna0
+xht2 ht2 iref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two in series, 1/20 of xna0
+xhn1 vdda tri sh1 agnd sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ standard vt keeps the tail saturated
+xhn2 dh2 vref sh2 agnd sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xhn1
+xrh sh1 sh2 agnd sky130_fd_pr__res_high_po w=0.35 l=4400 $ 4.4 Mohm, the threshold is its drop at the tail less the sink current
+xhpd dh2 dh2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ long, so the copy holds its ratio at any drain voltage
+xhpc nh dh2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to xhpd
+xhs0 nh iref hs1 agnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=2 ps=2 $ self-cascode, half of xht0
+xhs1 hs1 iref hs2 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, 1/40 of xna0
+xhs2 hs2 iref hs3 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, 1/40 of xna0
+xhs3 hs3 iref hs4 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, 1/40 of xna0
+xhs4 hs4 iref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, 1/40 of xna0
+
+* low detector, trips near vref - 0.65 V
+xlt0 sl2 pg lt vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ self-cascode like xpb0, keeps the ratio to pg
+xlt1 lt pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 1/16 of xpa0
+xlp1 agnd tri sl1 sl1 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=8.32 ps=8.32 $ own well, wide for tail headroom at ss
+xlp2 dl2 vref sl2 sl2 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=8.32 ps=8.32 $ matched to xlp1
+xrl sl2 sl1 agnd sky130_fd_pr__res_high_po w=0.35 l=3720 $ 3.7 Mohm, the threshold is its drop at the tail less the source current
+xlnd dl2 dl2 agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long, so the copy holds its ratio at any drain voltage
+xlnc nl dl2 agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ matched to xlnd
+xls1 ls1 pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two in series, 1/32 of xpa0
+xls2 ls2 pg ls1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two in series, 1/32 of xpa0
+xls0 nl pg ls2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 $ self-cascode, half of xlt0
 
 * clk_ok logic
-xi3n oklo nlo agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2 $ minimum
-xi3p oklo nlo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+xi3n oklo nl agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2 $ minimum
+xi3p oklo nl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
 xa1n nand oklo na agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ stacked pair
-xa2n na nhi agnd agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ stacked pair
+xa2n na nh agnd agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ stacked pair
 xa1p nand oklo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
-xa2p nand nhi vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+xa2p nand nh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
 xi4n clk_ok nand agnd agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ drives the logic input
 xi4p clk_ok nand vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ drives the logic input
 

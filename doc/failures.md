@@ -35,3 +35,8 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Bridge Ron read wrong at ss.** 10 mA through a 100 um PMOS left the linear region. The bench now uses 50 mA through the whole bridge.
 - **ota_loop moved the OTA input common mode to 1.125 V.** The first bench drove hold high to get a DC path. It now keeps hold low (the run state) and centres the outputs with a servo behind the loop break.
 - **Triangle phase margin read wrong.** The first version subtracted the low-frequency phase. It is now 180 degrees plus the phase at crossover.
+
+## ctrl
+
+- **The divider flop dropped or added about one tri_clk edge in a hundred inside the channel.** The same netlist alone never did. The kit's standard-cell netlists carry no junction areas and no wiring capacitance, so the flop's storage nodes had almost none, and the clock edge's charge injection flipped the slave latch in simulation. The build now extracts each standard cell that ctrl uses from the kit's layout with Magic, so the cells are simulated with their junctions and wiring,.
+- **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
