@@ -57,9 +57,7 @@ let half = v(vdda)[0]/2
 meas tran tok when v(clk_ok)=half fall=last
 let clk_ok_fall_us = (tok - 81.875u)*1e6
 meas tran okmin min v(clk_ok) from=5u to=81.8u
-meas tran trip_hi find v(tri) when v(clk_ok)=half fall=last
 let clk_ok_min_v = okmin
-let tri_trip_hi_v = trip_hi
 
 echo "vtp_v = $&vtp_v"
 echo "tri_mean_v = $&tri_mean_v"
@@ -69,7 +67,6 @@ echo "slope_mismatch_pct = $&slope_mismatch_pct"
 echo "idd_ua = $&idd_ua"
 echo "clk_ok_fall_us = $&clk_ok_fall_us"
 echo "clk_ok_min_v = $&clk_ok_min_v"
-echo "tri_trip_hi_v = $&tri_trip_hi_v"
 
 * clock stopped low, tri runs down
 alterparam hold=0
@@ -77,11 +74,8 @@ reset
 tran 2n 90u 0 5n
 let half = v(vdda)[0]/2
 meas tran toklo when v(clk_ok)=half fall=last
-meas tran trip_lo find v(tri) when v(clk_ok)=half fall=last
 let clk_ok_fall_low_us = (toklo - 81.875u)*1e6
-let tri_trip_lo_v = trip_lo
 
 echo "clk_ok_fall_low_us = $&clk_ok_fall_low_us"
-echo "tri_trip_lo_v = $&tri_trip_lo_v"
 .endc
 .end

@@ -32,7 +32,7 @@ xi2n clk_d clk_b agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xi2p clk_d clk_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ balanced edges
 
 * integrating capacitor
-xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=68 l=68 $ 9.5 pF, with the loads 0.7 V peak to peak
+xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=68.4 l=68.4 $ 9.6 pF, with the loads 0.7 V peak to peak
 
 * level servo filter
 xrlp tri lp agnd sky130_fd_pr__res_high_po w=0.35 l=820 $ 800 kohm
@@ -46,6 +46,13 @@ xng1 gd1 vref sd1 agnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.
 xng2 tri lp sd2 agnd sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xng1
 xpg1 gd1 gd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long for low offset
 xpg2 tri gd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ matched to xpg1
+
+* window detector
+* Both thresholds hang on vref through an IR drop, because a threshold
+* device against vdda cannot hold its trip point over supply and corners.
+* Each detector compares the current of its vref side, which stays near the
+* full tail in normal running. The mirrors on iref and pg then stay saturated
+* and do not kick those gates every cycle, which would move the mean of tri.
 
 * high detector, trips near vref + 0.65 V
 xht0 sh2 iref ht1 agnd sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.76 ps=2.76 $ self-cascode like xnb0, keeps the ratio to iref

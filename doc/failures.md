@@ -22,7 +22,9 @@ Each entry gives what was seen, its cause and the fix now in the design.
 ## trigen
 
 - **Singular operating point at the self-cascode reference.** Its gates sat on a net tied to nothing. They are now tied to iref.
-- **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor is now 68 um by 68 um, which gives 0.699 V pp at tt with the comparator loads.
+- **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor is now 68.4 um by 68.4 um, which gives 0.698 V pp at tt with the comparator and watchdog loads.
+- **The clock watchdog never tripped at ff and tripped at 1.30 V at ss, where the transient also aborted.** Its thresholds were transistor trip points referred to vdda, which process and temperature move the wrong way, and its weak pull-down left saturation near 1.3 V. Both thresholds are now a resistor drop from vref, compared by a small differential pair on each side, with self-cascoded bias copies. They sit at 0.20 to 0.31 V and 1.51 to 1.62 V over tt, ss and ff at both temperature ends.
+- **The watchdog's bias moved the triangle mean by 20 mV.** A large triode sink on iref kicked the reference every cycle. The detector now compares the vref-side current, so its mirrors stay saturated.
 
 ## predrv
 
