@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 420u
+tran 10n 540u
 write channel.raw
 .endc
