@@ -17,7 +17,57 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/torrent_bridge.toml` of these sources, on the schematics (every block as transistors, ctrl as its synthesised standard cells extracted from the kit's layout, estimated wire loads). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. No block is drawn yet, so no figure is from an extracted layout, and the rows that are judged on the model wait for it.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.07 dB | (tt only) | met |
+| pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.039 % | 0.21 % (ff) | met |
+| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.5 % | 87.2 % (ff) | met |
+| ripple: slope ratio, 5.0 V, full scale | ≤ 0.7 | 0.41 (85 °C) | 0.43 (ff, 85 °C) | pending: the -20 °C runs abort |
+| switching: bad carrier periods, 5.0 V | 0 | 0 (85 °C) | 0 (85 °C runs) | pending: the -20 °C runs abort |
+| offset: 10 mismatch samples | ≤ 20 mV | | 6.5 mV | met |
+| idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.72 mW | (tt only) | met |
+| startup: enable to settled output | ≤ 200 µs | 90.5 µs | 90.5 µs (tt) | met |
+| ota_pm: OTA loop in its network | ≥ 60° | 75.8° | 73.2° (ff) | met |
+| ota_cm_pm: CMFB loop | ≥ 45° | 81.1° | 79.1° (ff) | met |
+| trigen_pm: V-to-I loop and level servo | ≥ 45° | 73.8° | 73.8° (ss) | met |
+| agreement, thd, psrr | model rows | | | pending: model not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
+
+Rows of our own, from the design review and the pre-driver's budget:
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 5e-12 mA | met |
+| clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.069 mA (ff) | met |
+| clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 1.47 µs (ss) | met |
+| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 0.963 V | | met |
+| mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.918 V | met |
+| idle_switching: bad periods at idle | 0 | 0 | | met |
+| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.36, 2.17 ns | 2.34 to 2.38, 2.17 to 2.18 ns | met |
+| bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
+
+The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
+
+Block figures measured by hand while designing, with `signoff sim` on the block benches (schematic):
+
+| Bench | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| benches/trigen.sp | triangle amplitude (V pp) | 0.698 | 0.561 | 0.874 |
+| benches/trigen.sp | up/down slope mismatch | 0.13 % | 0.01 % | 0.18 % |
+| benches/cmp_delay.sp | worst delay at 0.28 V/µs over 0.4 to 1.4 V CM | 16.5 ns | 17.95 ns | 12.5 ns |
+| benches/bridge.sp | Ron_p + Ron_n at 3.6 V | 2.38 Ω | 2.15 Ω | 2.66 Ω |
+| benches/vdda_good.sp | VDDA-good threshold | 1.29 V | 1.24 V | 1.42 V |
+
+The comparator's delay misses its 15 ns budget at tt and ss on the falling edge at 1.4 V common mode, where a systematic offset of 1 to 2.4 mV adds to it. No specification row judges it directly, and the model will carry it.
+
+## Operation
+
+When en rises, bias and trigen start and the triangle comes into its window, so clk_ok rises. ctrl then synchronises the start and mutes for 32 carrier periods. In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. After the 32 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+
+en low drops run at once, and so does clk_ok low, which trigen asserts within about 2 µs of a stopped clock. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
 ## Blocks
 

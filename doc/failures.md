@@ -41,5 +41,5 @@ Each entry gives what was seen, its cause and the fix now in the design.
 ## ctrl
 
 - **The divider flop dropped or added about one tri_clk edge in a hundred inside the channel.** The same netlist alone never did. The kit's standard-cell netlists carry no junction areas and no wiring capacitance, so the flop's storage nodes had almost none, and the clock edge's charge injection flipped the slave latch in simulation. The build now extracts each standard cell that ctrl uses from the kit's layout with Magic, so the cells are simulated with their junctions and wiring,.
-- **The hand-over flop fell back to mute for one period at 5.0 V, one carrier period in a hundred.** The flop flipped with no clock edge, inside a single 7 ns time step that ngspice took across a comparator and bridge edge. With the default truncation-error tolerance (trtol = 7) the step was accepted although the flop's nodes had moved from one stable state to the other. Every bench now runs with trtol = 1, which keeps the steps short across such edges. The same run with a 2 ns step ceiling also stayed clean.
+- **The hand-over flop fell back to mute for one period at 5.0 V, one carrier period in a hundred.** The flop flipped with no clock edge, inside a single 7 ns time step that ngspice took across a comparator and bridge edge. With the default truncation-error tolerance (trtol = 7) the step was accepted although the flop's nodes had moved from one stable state to the other. With trtol = 1 the 85 C runs were clean, but the -20 C runs at 5.0 V aborted with too small a time step at the source node of the pre-driver's output stage. A 2 ns step ceiling with the default tolerance ran through but still flipped the flop four times. Every bench now runs with Gear integration and trtol = 1, which ran the -20 C case clean (0.42 slope ratio, no bad period) at 1.7 CPU seconds per microsecond.
 - **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
