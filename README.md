@@ -23,30 +23,36 @@ Every figure below comes from one `signoff run signoff/torrent_bridge.toml` of t
 |---|---|---|---|---|
 | gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.07 dB | (tt only) | met |
 | pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
-| pout_thd: THD at that power | ≤ 1 % | 0.039 % | 0.21 % (ff) | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.036 % | 0.049 % (ss) | met |
 | efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.5 % | 87.2 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale | ≤ 0.7 | 0.41 (85 °C) | 0.43 (ff, 85 °C) | pending: the -20 °C runs abort |
-| switching: bad carrier periods, 5.0 V | 0 | 0 (85 °C) | 0 (85 °C runs) | pending: the -20 °C runs abort |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C | ≤ 0.7 | 0.42, 0.41 | 0.435 (ff, -20 °C) | met on the schematic; the extracted OTA is not drawn yet |
+| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0 | 0 | met |
 | offset: 10 mismatch samples | ≤ 20 mV | | 6.5 mV | met |
 | idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.72 mW | (tt only) | met |
 | startup: enable to settled output | ≤ 200 µs | 90.5 µs | 90.5 µs (tt) | met |
 | ota_pm: OTA loop in its network | ≥ 60° | 75.8° | 73.2° (ff) | met |
 | ota_cm_pm: CMFB loop | ≥ 45° | 81.1° | 79.1° (ff) | met |
-| trigen_pm: V-to-I loop and level servo | ≥ 45° | 73.8° | 73.8° (ss) | met |
+| trigen_pm: V-to-I loop and level servo | ≥ 45° | 73.8° | 73.8° | met (the servo's figure is a lower bound, see below) |
 | agreement, thd, psrr | model rows | | | pending: model not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
+
+The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step. Its overshoot is below the 0.1 % that the bench can resolve, so the bench reads 0.1 % and the 73.8° is a lower bound. The V-to-I loop reads 77.4° at tt (75.1° at ff).
+
+![receiver current over one 4 kHz period, and the integrator outputs against the triangle](doc/channel_tt.png)
+
+The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in that `signoff run` (schematic). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
 
 Rows of our own, from the design review and the pre-driver's budget:
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 5e-12 mA | met |
+| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 6e-12 mA | met |
 | clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.069 mA (ff) | met |
 | clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 1.47 µs (ss) | met |
-| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 0.963 V | | met |
+| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 0.962 V | | met |
 | mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.918 V | met |
 | idle_switching: bad periods at idle | 0 | 0 | | met |
-| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.36, 2.17 ns | 2.34 to 2.38, 2.17 to 2.18 ns | met |
+| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.36, 2.17 ns | 2.34, 2.17 ns | met |
 | bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
@@ -100,4 +106,4 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation rate
 
-SIMULATION_RATE
+The channel runs at about 1.7 CPU seconds for each microsecond of circuit time. That was measured on the ripple bench at tt, 5.0 V and -20 °C, which took 926 CPU seconds for 540 µs. It is above the plan's 1.5 because every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the defaults a flop of ctrl could settle in its other state across a bridge edge, as doc/failures.md explains. The whole `signoff run` took 33 minutes on 8 cores (14,700 CPU seconds), most of it in the six ripple runs of 540 µs each. CI adds about two minutes for the Python set-up, the synthesis, the cell extraction and the tests.
