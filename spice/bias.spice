@@ -19,10 +19,9 @@ xcc pg cz sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF Miller capacitor
 xrz cz x agnd sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 kohm, moves the right-half-plane zero
 
 * reference resistor, three units in parallel
-xr1 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385
-xr2 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385
-xr3 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385
-
+xr1 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385 $ 500 kohm unit like Rfb, three in parallel make Rref
+xr2 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385 $ 500 kohm unit like Rfb, three in parallel make Rref
+xr3 x agnd agnd sky130_fd_pr__res_high_po w=2.85 l=4385 $ 500 kohm unit like Rfb, three in parallel make Rref
 * current mirror, 0.77 uA per finger
 xp0 x pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=12.64 ps=12.64 $ seven fingers carry VREF/Rref
 xpt itri pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=12.64 ps=12.64 $ 1:1 for the triangle

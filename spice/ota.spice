@@ -54,21 +54,19 @@ XMoutnn outn gate_nn agnd agnd sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.
 
 * miller compensation
 * Rc of about 16 kohm is well above 1/gm of the output stage on purpose, so its zero lands near the pole of the 26 pF network load.
-XRcpp outp comp_pp agnd sky130_fd_pr__res_high_po w=1 l=50
-XCcpp comp_pp gate_pp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRcnp outp comp_np agnd sky130_fd_pr__res_high_po w=1 l=50
-XCcnp comp_np gate_np sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRcpn outn comp_pn agnd sky130_fd_pr__res_high_po w=1 l=50
-XCcpn comp_pn gate_pn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRcnn outn comp_nn agnd sky130_fd_pr__res_high_po w=1 l=50
-XCcnn comp_nn gate_nn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
+XRcpp outp comp_pp agnd sky130_fd_pr__res_high_po w=1 l=50 $ about 16 kohm in series with Cc
+XCcpp comp_pp gate_pp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc of 0.8 pF for 18 MHz GBW
+XRcnp outp comp_np agnd sky130_fd_pr__res_high_po w=1 l=50 $ about 16 kohm in series with Cc
+XCcnp comp_np gate_np sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc of 0.8 pF for 18 MHz GBW
+XRcpn outn comp_pn agnd sky130_fd_pr__res_high_po w=1 l=50 $ about 16 kohm in series with Cc
+XCcpn comp_pn gate_pn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc of 0.8 pF for 18 MHz GBW
+XRcnn outn comp_nn agnd sky130_fd_pr__res_high_po w=1 l=50 $ about 16 kohm in series with Cc
+XCcnn comp_nn gate_nn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cc of 0.8 pF for 18 MHz GBW
 * common-mode sense
-XRsensep outp cm_sense agnd sky130_fd_pr__res_high_po w=1 l=1000
-XCsensep outp cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRsensen outn cm_sense agnd sky130_fd_pr__res_high_po w=1 l=1000
-XCsensen outn cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
+XRsensep outp cm_sense agnd sky130_fd_pr__res_high_po w=1 l=1000 $ about 317 kohm, light load on the outputs
+XCsensep outp cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF speeds the sense past the CMFB crossover
+XRsensen outn cm_sense agnd sky130_fd_pr__res_high_po w=1 l=1000 $ about 317 kohm, light load on the outputs
+XCsensen outn cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF speeds the sense past the CMFB crossover
 * common-mode error amplifier
 XMcmbias cm_bias ibias agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMcmbiasref cm_bias cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vdsat, the pair source sits near vdda when cold

@@ -18,7 +18,7 @@ Xshift_p2 shift shift_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.8 nf=1 ad
 * vdda good sensor
 * The cap keeps the sensor node on vbat during a fast battery ramp, when the
 * long load device is still below threshold and the node would read VDDA as good.
-Xsense_hold vdda_low vbat sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xsense_hold vdda_low vbat sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the sensor node at vbat during a fast ramp
 Xsense_load vdda_low pgnd vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=2 ps=2 $ about 1 uA load
 Xsense_in vdda_low vdda pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ sinks the load near 1.2 V
 Xgood_n vdda_good vdda_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum

@@ -142,9 +142,7 @@ def startup(channel, tone):
     difference = channel["outp"] - channel["outn"]
     means = np.array([waveform.mean(time, difference, left, right) for left, right in zip(bounds[:-1], bounds[1:])])
     final = means[-10:].mean()
-    bad = np.zeros(means.size, dtype=bool)
-    for rising, falling in (channel.logic_edges("outp", channel.vbat), channel.logic_edges("outn", channel.vbat)):
-        bad |= (np.histogram(rising, bins=bounds)[0] != 1) | (np.histogram(falling, bins=bounds)[0] != 1)
+    bad = waveform.bad_period_mask(bounds, channel.logic_edges("outp", channel.vbat), channel.logic_edges("outn", channel.vbat))
     wrong = (np.abs(means - final) > 20e-3) | bad
     if wrong[-10:].any():
         raise MeasureError("the output has not settled by the end of the run")

@@ -76,10 +76,9 @@ def mean(time, signal, start, stop):
     return np.trapezoid(cut, cut_time) / (stop - start)
 
 
-def count_bad_periods(boundaries, *edge_sets):
-    """Carrier periods (between consecutive boundaries) in which any output has other than one rising and one falling edge.
-
-    edge_sets holds (rising, falling) pairs, one for each output."""
+def bad_period_mask(boundaries, *edge_sets):
+    """For each carrier period (between consecutive boundaries), whether any output has other than
+    one rising and one falling edge in it. edge_sets holds (rising, falling) pairs, one for each output."""
     boundaries = np.asarray(boundaries, dtype=float)
     if boundaries.size < 2:
         raise MeasureError("bad-period counting needs at least one whole period")
@@ -88,4 +87,10 @@ def count_bad_periods(boundaries, *edge_sets):
         ups = np.histogram(np.asarray(rising), bins=boundaries)[0]
         downs = np.histogram(np.asarray(falling), bins=boundaries)[0]
         bad |= (ups != 1) | (downs != 1)
+    return bad
+
+
+def count_bad_periods(boundaries, *edge_sets):
+    """The number of bad carrier periods and the number of periods."""
+    bad = bad_period_mask(boundaries, *edge_sets)
     return int(bad.sum()), bad.size
