@@ -2,7 +2,7 @@
 
 torrent-bridge is a filterless class-D earpiece driver for SKY130. It drives a 32 Ω receiver in series with 100 µH straight from a Li-ion cell (VBAT, 2.7 to 5.0 V) at 16 mW or more, from -20 to 85 °C. The loop is closed and naturally sampled, with three-level (BD) modulation at 400 kHz. The analog core runs from the SoC's 1.8 V rail (VDDA), which also brings an 800 kHz clock and a 0.9 V reference (VREF).
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable SystemVerilog mapped onto sky130_fd_sc_hd and simulated as the kit's transistor netlists. Nothing in or between the blocks is an ideal source, switch, delay or amplifier.
+Every block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is synthesisable SystemVerilog mapped onto sky130_fd_sc_hd and simulated as the kit's cells, extracted from their layout with Magic. Nothing in or between the blocks is an ideal source, switch, delay or amplifier.
 
 ```
  inp ─Rin─┐                          ┌─ cmp_p ─┐        ┌─ predrv_p ─ hbridge_p ─┬─ outp ─┐
@@ -57,7 +57,7 @@ Rows of our own, from the design review and the pre-driver's budget:
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
-Block figures measured by hand while designing, with `signoff sim` on the block benches (schematic):
+Block figures from the block benches (schematic). The bridge row comes from the same `signoff run`; the others were run by hand with `signoff sim` while designing, and are not in CI:
 
 | Bench | Figure | tt | ss | ff |
 |---|---|---|---|---|
