@@ -106,4 +106,4 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation rate
 
-The channel runs at about 1.7 CPU seconds for each microsecond of circuit time. That was measured on the ripple bench at tt, 5.0 V and -20 °C, which took 926 CPU seconds for 540 µs. It is above the plan's 1.5 because every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the defaults a flop of ctrl could settle in its other state across a bridge edge, as doc/failures.md explains. The whole `signoff run` took 33 minutes on 8 cores (14,700 CPU seconds), most of it in the six ripple runs of 540 µs each. CI adds about two minutes for the Python set-up, the synthesis, the cell extraction and the tests.
+The channel runs at about 1.7 CPU seconds for each microsecond of circuit time. That was measured on the ripple bench at tt, 5.0 V and -20 °C, which took 926 CPU seconds for 540 µs. It is above the plan's 1.5 because every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the defaults a flop of ctrl could settle in its other state across a bridge edge, as doc/failures.md explains. The whole `.ci/run` on a clean clone took 23 minutes on 8 cores, of which `signoff run` took 22.6 (its spec check 1,357 s and its fault run 10 s). Most of it goes to the six ripple runs of 540 µs each. The Python set-up, the synthesis, the cell extraction and the tests take well under a minute.
