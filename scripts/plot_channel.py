@@ -2,13 +2,11 @@
 """Plot one tone period of a channel run: load current, and the integrator outputs against the triangle."""
 
 import argparse
-import os
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 from torrentmeas.bench import SETTLE, Channel
 
