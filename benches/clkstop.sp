@@ -1,5 +1,5 @@
 * clock-loss bench: the clock stops for 20 us with a signal present
-.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=112u
+.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=112u t_tone=0
 .include channel.inc
 .save v(xdut.clk_ok) v(xdut.run)
 

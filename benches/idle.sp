@@ -1,5 +1,5 @@
 * idle bench: input shorted, supply power after hand-over
-.param vbat=3.6 amp=0 tone=4k vcm_in=0.9 t_en=2u t_stop=1
+.param vbat=3.6 amp=0 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=100u
 .include channel.inc
 .control
 set filetype=binary

@@ -1,8 +1,8 @@
 * power bench: full-scale 4 kHz
-.param vbat=2.7 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=1
+.param vbat=2.7 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=100u
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 540u
+tran 10n 400u
 write channel.raw
 .endc

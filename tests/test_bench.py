@@ -7,11 +7,14 @@ from torrentmeas import bench, raw
 VBAT = 3.6
 
 
-def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3):
+def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None):
     base = bd_channel(0.45, tone=4e3, depth=depth, step=5e-9, periods=periods)
     time = base["time"]
     # mute for the first 10 us, then hand-over
     hold = np.where(time < 10e-6, 1.8, 0.0) if hold_falls else np.full_like(time, 1.8)
+    if hold_back is not None:
+        # falls back to mute for one carrier period
+        hold[(time >= hold_back) & (time < hold_back + 2.5e-6)] = 1.8
     outp, outn = VBAT * base["outp"] + offset, VBAT * base["outn"]
     vectors = {"time": time, "v(xdut.tri_clk)": 1.8 * base["tri_clk"], "v(xdut.hold)": hold, "v(xdut.tri)": base["tri"],
                "v(xdut.vop)": base["vop"], "v(xdut.von)": base["von"], "v(outp)": outp, "v(outn)": outn,
@@ -44,6 +47,15 @@ def test_offset_fails_while_muted(tmp_path, capsys, supplies):
     path = channel_raw(tmp_path / "channel.raw", hold_falls=False)
     assert bench.main(["offset", "--raw", str(path)]) == 1
     assert "never left mute" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("back, returns", [(None, 0), (100e-6, 1)])
+def test_returns_to_mute_are_counted(tmp_path, capsys, supplies, back, returns):
+    path = channel_raw(tmp_path / "channel.raw", periods=1.3, hold_back=back)
+    assert bench.main(["ripple", "--raw", str(path)]) == 0
+    found = figures(capsys)
+    assert found["mute_returns"] == returns
+    assert found["handover_at_us"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_idle_power_sign(tmp_path, capsys, supplies):

@@ -49,6 +49,12 @@ class Channel:
             raise MeasureError("the channel never left mute (hold never fell)")
         return float(falls[0])
 
+    def mute_returns(self):
+        """Rises of hold after hand-over: each is a return to the mute pattern that ctrl never
+        commands while en and clk_ok stay high (see doc/failures.md, ctrl)."""
+        rises = self.logic_edges("xdut.hold")[0]
+        return int(np.count_nonzero(rises > self.handover()))
+
     def record(self, tone, periods=1):
         """Start and stop of whole tone periods after hand-over and settling."""
         start = self.handover() + SETTLE
@@ -85,13 +91,15 @@ def efficiency(channel, tone):
     load = power.load_power(current[0], LOAD_OHMS)
     battery, analog = channel.supply_power(start, stop)
     return {"pload_mw": load * 1e3, "eff_pct": 100 * load / (battery + analog), "gain_db": 20 * np.log10(output / source),
-            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current)}
+            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current),
+            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
 
 
 def output_power(channel, tone):
     start, stop, current = tone_figures(channel, tone)
     bad, periods = channel.bad_periods(start, stop)
-    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad}
+    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad,
+            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
 
 
 def slope(channel, tone):
@@ -105,7 +113,8 @@ def slope(channel, tone):
     worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], [(channel["xdut.vop"], np.concatenate(outp)),
                                                                     (channel["xdut.von"], np.concatenate(outn))], cuts, start, stop)
     bad, periods = channel.bad_periods(start, stop)
-    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods}
+    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods,
+            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
 
 
 def idle(channel, tone):

@@ -106,4 +106,4 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation rate
 
-The channel runs at about 1.7 CPU seconds for each microsecond of circuit time. That was measured on the ripple bench at tt, 5.0 V and -20 °C, which took 926 CPU seconds for 540 µs. It is above the plan's 1.5 because every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the defaults a flop of ctrl could settle in its other state across a bridge edge, as doc/failures.md explains. The whole `.ci/run` on a clean clone took 23 minutes on 8 cores, of which `signoff run` took 22.6 (its spec check 1,357 s and its fault run 10 s). Most of it goes to the six ripple runs of 540 µs each. The Python set-up, the synthesis, the cell extraction and the tests take well under a minute.
+On the machine that CI runs on, the channel runs at about 3.9 CPU seconds for each microsecond of circuit time when it runs alone: the first 60 µs of the ripple bench at tt, 27 °C and 5.0 V took 232 CPU seconds (a run of `signoff sim` with ngspice's `rusage`). Eight runs side by side are slower still: in a CI run of the earlier benches, the 420 µs efficiency record at tt had not finished after 30 minutes. That is far above the plan's 1.5, and it stands in signoff/pending (sim_rate). Every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the default tolerance a run takes about a third less time, but ngspice then solves ctrl's hand-over flop into its other state inside single time steps, as doc/failures.md explains. Each record is 40 µs of settling after hand-over and one 4 kHz period, with the tone starting after hand-over, so the long benches run 400 µs. An earlier machine ran the same channel at 1.7 CPU seconds per microsecond, where the whole `.ci/run` took 23 minutes on 8 cores with the longer records of that time.
