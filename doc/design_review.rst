@@ -75,7 +75,9 @@ yet, and the part stands in ``signoff/pending``.
      - medium
      - 40 us of settling, the mute counter stops after release, bridge devices as few instances
        with nf, and the channel's rate is measured.
-     - The README gives the measured rate and the whole CI time.
+     - The README gives the measured rate and the whole CI time. The rate on the CI machine is
+       about 3.9 CPU seconds per microsecond, above the plan's 1.5, and stands in signoff/pending
+       (sim_rate); the tone benches start the tone after hand-over to keep each record at 400 us.
 
 A second reading of the plan found three more cases.
 
@@ -103,9 +105,10 @@ A second reading of the plan found three more cases.
      - high
      - ``torrentmeas.bench`` finds hand-over from the fall of ``hold`` and fails when it never
        comes. Offset and idle windows start 40 us after hand-over, and start-up counts to a settled
-       output after it.
-     - ``tests/test_bench.py`` (a run that stays muted must fail), and the ``offset``, ``idle``
-       and ``startup`` rows.
+       output after it. The tone benches also print mute_returns, the rises of ``hold`` after
+       hand-over.
+     - ``tests/test_bench.py`` (a run that stays muted must fail; a return to mute is counted),
+       and the ``offset``, ``idle`` and ``startup`` rows.
    * - C3
      - The PSRR row is judged on the model, which takes no OTA common-mode rejection. A sample
        with 55 dB of CMRR gives 61 dB of PSRR while the model would print 68 dB.
