@@ -47,6 +47,8 @@ Vinjectp injectp 0 dc 0 ac 0.5
 Vinjectn injectn 0 dc 0 ac 0.5 180
 
 .control
+* bypass=1 (in [spice] options) let the operating point settle in a wrong state at tt
+option bypass=0
 op
 let idd_ua = i(vidd)*1e6
 print idd_ua

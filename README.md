@@ -17,39 +17,39 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/torrent_bridge.toml` of these sources, on the schematics (every block as transistors, ctrl as its synthesised standard cells extracted from the kit's layout, estimated wire loads). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. No block is drawn yet, so no figure is from an extracted layout, and the rows that are judged on the model wait for it.
+Every figure below comes from one clean-clone run of `.ci/run` at commit 4c75531, that is one `signoff run signoff/torrent_bridge.toml`, on the schematics (every block as transistors, ctrl as its synthesised standard cells extracted from the kit's layout, estimated wire loads), except the two OTA rows: in that run ngspice's bypass option left the OTA's operating point in a wrong state at tt (16.5 mA of supply current, 35° of CM margin), so ota_loop now turns bypass off, and its figures come from `signoff sim signoff/torrent_bridge.toml ota_loop --corner tt,ff,ss` after that change. "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. No block is drawn yet, so no figure is from an extracted layout, and the rows that are judged on the model wait for it. Some tone runs return to mute for a while after hand-over, an artefact of the simulator (see Simulation rate); where a row's figure comes from such a run, the count is given.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.07 dB | (tt only) | met |
-| pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
-| pout_thd: THD at that power | ≤ 1 % | 0.036 % | 0.049 % (ss) | met |
-| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.5 % | 87.2 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C | ≤ 0.7 | 0.42, 0.41 | 0.435 (ff, -20 °C) | met on the schematic; the extracted OTA is not drawn yet |
-| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0 | 0 | met |
-| offset: 10 mismatch samples | ≤ 20 mV | | 6.5 mV | met |
-| idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.72 mW | (tt only) | met |
-| startup: enable to settled output | ≤ 200 µs | 90.5 µs | 90.5 µs (tt) | met |
+| gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.01 dB (6 returns to mute) | (tt only) | met |
+| pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.1 mW | 35.0 mW (ff) | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.31 % (2 returns) | 0.31 % (tt) | met; 0.026 % at ff, with no return |
+| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.1 % | 86.7 % (ff) | met |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C | ≤ 0.7 | 0.42, 0.41 | 0.437 (ff, -20 °C) | met on the schematic; the extracted OTA is not drawn yet |
+| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 2, 1 (4 and 3 returns) | 2 (tt, -20 °C) | missed, pending: none at ss or ff; the bad periods come with the returns to mute |
+| offset: 10 mismatch samples | ≤ 20 mV | | 6.19 mV | met |
+| idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.75 mW | (tt only) | met |
+| startup: enable to settled output | ≤ 200 µs | 85.5 µs | 88.0 µs (ss) | met |
 | ota_pm: OTA loop in its network | ≥ 60° | 75.8° | 73.2° (ff) | met |
 | ota_cm_pm: CMFB loop | ≥ 45° | 81.1° | 79.1° (ff) | met |
-| trigen_pm: V-to-I loop and level servo | ≥ 45° | 73.8° | 73.8° | met (the servo's figure is a lower bound, see below) |
+| trigen_pm: V-to-I loop and level servo | ≥ 45° | 73.8° | 73.3° (ss) | met (the servo's figure is a lower bound, see below) |
 | agreement, thd, psrr | model rows | | | pending: model not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
 
-The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step. Its overshoot is below the 0.1 % that the bench can resolve, so the bench reads 0.1 % and the 73.8° is a lower bound. The V-to-I loop reads 77.4° at tt (75.1° at ff).
+The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step. Its overshoot is below the 0.1 % that the bench can resolve, so the bench reads 0.1 % and the 73.8° is a lower bound. The V-to-I loop reads 77.4° at tt (75.1° at ff, 80.6° at ss).
 
 ![receiver current over one 4 kHz period, and the integrator outputs against the triangle](doc/channel_tt.png)
 
-The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in that `signoff run` (schematic). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
+The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in an earlier `signoff run` at commit 11da691 (schematic, trtol = 1, a 420 µs record with the tone present from the start); it was not redrawn from the run above. The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
 
 Rows of our own, from the design review and the pre-driver's budget:
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 6e-12 mA | met |
+| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 3.6e-10 mA (ff) | met |
 | clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.069 mA (ff) | met |
 | clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 1.47 µs (ss) | met |
-| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 0.962 V | | met |
+| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 1.047 V | | met |
 | mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.918 V | met |
 | idle_switching: bad periods at idle | 0 | 0 | | met |
 | dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.36, 2.17 ns | 2.34, 2.17 ns | met |
@@ -106,4 +106,6 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation rate
 
-On the machine that CI runs on, the channel runs at about 3.9 CPU seconds for each microsecond of circuit time when it runs alone: the first 60 µs of the ripple bench at tt, 27 °C and 5.0 V took 232 CPU seconds (a run of `signoff sim` with ngspice's `rusage`). Eight runs side by side are slower still: in a CI run of the earlier benches, the 420 µs efficiency record at tt had not finished after 30 minutes. That is far above the plan's 1.5, and it stands in signoff/pending (sim_rate). Every bench runs with Gear integration and a tight truncation-error tolerance (trtol = 1). With the default tolerance a run takes about a third less time, but ngspice then solves ctrl's hand-over flop into its other state inside single time steps, as doc/failures.md explains. Each record is 40 µs of settling after hand-over and one 4 kHz period, with the tone starting after hand-over, so the long benches run 400 µs. An earlier machine ran the same channel at 1.7 CPU seconds per microsecond, where the whole `.ci/run` took 23 minutes on 8 cores with the longer records of that time.
+On the machine that CI runs on, the channel runs at about 3.9 CPU seconds for each microsecond of circuit time when it runs alone: the first 60 µs of the ripple bench at tt, 27 °C and 5.0 V took 232 CPU seconds with Gear and trtol = 1 (a run of `signoff sim` with ngspice's `rusage`). With eight runs side by side each is slower still: in the clean-clone run of `.ci/run` that the results above come from, each 400 µs record took about 40 minutes, about 6 CPU seconds per microsecond. That is far above the plan's 1.5, and it stands in signoff/pending (sim_rate). That whole `.ci/run` took 104 minutes on 8 cores (776 CPU minutes), of which the spec check of `signoff run` took 6,204 s and its fault run 36 s, against CI's limit of 120 minutes. Each record is 40 µs of settling after hand-over and one 4 kHz period, with the tone starting after hand-over, so the long benches run 400 µs.
+
+The benches run with Gear integration, the bypass of unchanged devices and a charge floor of 1e-15 C (chgtol) in the truncation-error check. The default floor of 1e-14 C hides the inner nodes of the standard cells, and ngspice then solves a latch of ctrl's hand-over flop into its other state inside a single time step. The lower floor did not remove that: some runs still return to mute for a while after hand-over, and each tone bench prints how often (mute_returns). doc/failures.md gives the cause and the tries, and it stands in signoff/pending (handover_flip). An earlier machine ran the channel at 1.7 CPU seconds per microsecond, where the whole `.ci/run` took 23 minutes on 8 cores with the longer records and trtol = 1 of that time.
