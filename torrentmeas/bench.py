@@ -55,6 +55,10 @@ class Channel:
         rises = self.logic_edges("xdut.hold")[0]
         return int(np.count_nonzero(rises > self.handover()))
 
+    def sequence_figures(self):
+        """When hand-over came, and how often the run fell back to mute after it."""
+        return {"handover_at_us": self.handover() * 1e6, "mute_returns": self.mute_returns()}
+
     def record(self, tone, periods=1):
         """Start and stop of whole tone periods after hand-over and settling."""
         start = self.handover() + SETTLE
@@ -91,15 +95,13 @@ def efficiency(channel, tone):
     load = power.load_power(current[0], LOAD_OHMS)
     battery, analog = channel.supply_power(start, stop)
     return {"pload_mw": load * 1e3, "eff_pct": 100 * load / (battery + analog), "gain_db": 20 * np.log10(output / source),
-            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current),
-            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
+            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current), **channel.sequence_figures()}
 
 
 def output_power(channel, tone):
     start, stop, current = tone_figures(channel, tone)
     bad, periods = channel.bad_periods(start, stop)
-    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad,
-            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
+    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad, **channel.sequence_figures()}
 
 
 def slope(channel, tone):
@@ -113,8 +115,7 @@ def slope(channel, tone):
     worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], [(channel["xdut.vop"], np.concatenate(outp)),
                                                                     (channel["xdut.von"], np.concatenate(outn))], cuts, start, stop)
     bad, periods = channel.bad_periods(start, stop)
-    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods,
-            "handover_at_us": channel.handover() * 1e6, "mute_returns": channel.mute_returns()}
+    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods, **channel.sequence_figures()}
 
 
 def idle(channel, tone):
