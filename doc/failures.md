@@ -44,5 +44,5 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 - **The divider flop dropped or added about one tri_clk edge in a hundred inside the channel.** The same netlist alone never did. The kit's standard-cell netlists carry no junction areas and no wiring capacitance, so the flop's storage nodes had almost none, and the clock edge's charge injection flipped the slave latch in simulation. The build now extracts each standard cell that ctrl uses from the kit's layout with Magic, so the cells are simulated with their junctions and wiring,.
 - **The hand-over flop fell back to mute for one period at 5.0 V, one carrier period in a hundred.** The flop flipped with no clock edge, inside a single 7 ns time step that ngspice took across a comparator and bridge edge. With the default truncation-error tolerance (trtol = 7) the step was accepted although the flop's nodes had moved from one stable state to the other. With trtol = 1 the 85 C runs were clean, but the -20 C runs at 5.0 V aborted with too small a time step at the source node of the pre-driver's output stage. A 2 ns step ceiling with the default tolerance ran through but still flipped the flop four times. Every bench now runs with Gear integration and trtol = 1, which ran the -20 C case clean (0.42 slope ratio, no bad period) at 1.7 CPU seconds per microsecond.
-- **The hand-over flop still flips with Gear at the default tolerance.** With Gear, trtol = 7 and the bypass of unchanged devices, every one of eight 540 us runs (ripple at tt, ss and ff at both temperature ends, power at tt and ss) fell back to mute one to six times, and the ss, 85 C ripple run gained a bad period from it. A run saved with the flop's inner nodes (power bench, tt, 2.7 V) shows the cause: in one 4 ns step across an edge of cmp_n, with the clock high, the master and the slave latch of sel and the loop through hold and the D logic all solved to the other state. Newton found the latch's other equilibrium, and the truncation-error check passed the step because those nodes hold under 1 fF, whose charge is below ngspice's charge floor (chgtol = 1e-14 C). Two tries that did not help: a kit buffer between the flop and the gates that take sel beside a comparator output (still two to five returns a run), and a 50 ns step ceiling (returns then lasted up to 145 us, since ctrl waits for the comparators to agree with the pattern). chgtol = 1e-16 brought the nodes into the check, but a 400 us run then took over 30 minutes on a busy core. The benches now run with Gear, bypass and chgtol = 1e-15, meant to hold those nodes about as tightly as trtol = 1 did and the large nodes as loosely as trtol = 7. It did not remove the flips: in a clean-clone run of .ci/run with that setting, the tone runs at tt and ss returned to mute one to six times (none of the ff runs did, and the ripple run at ff and -20 C once); the efficiency run at tt read a THD of 0.38 % against 0.04 % in the earlier trtol = 1 run, and the ripple runs at tt gained 2 and 1 bad periods, and a 400 us run still took about 40 minutes on a busy core. This is still open (signoff/pending, handover_flip). torrentmeas.bench prints mute_returns, the count of rises of hold after hand-over, on every tone bench, so each run shows whether it was hit.
+- **The hand-over flop still flips with Gear at the default tolerance.** With Gear, trtol = 7 and the bypass of unchanged devices, every one of eight 540 us runs (ripple at tt, ss and ff at both temperature ends, power at tt and ss) fell back to mute one to six times, and the ss, 85 C ripple run gained a bad period from it. A run saved with the flop's inner nodes (power bench, tt, 2.7 V) shows the cause: in one 4 ns step across an edge of cmp_n, with the clock high, the master and the slave latch of sel and the loop through hold and the D logic all solved to the other state. Newton found the latch's other equilibrium, and the truncation-error check passed the step because those nodes hold under 1 fF, whose charge is below ngspice's charge floor (chgtol = 1e-14 C). Two tries that did not help: a kit buffer between the flop and the gates that take sel beside a comparator output (still two to five returns a run), and a 50 ns step ceiling (returns then lasted up to 145 us, since ctrl waits for the comparators to agree with the pattern). chgtol = 1e-16 brought the nodes into the check, but a 400 us run then took over 30 minutes on a busy core. The benches now run with Gear, bypass and chgtol = 1e-15, meant to hold those nodes about as tightly as trtol = 1 did and the large nodes as loosely as trtol = 7. It did not remove the flips: in a clean-clone run of .ci/run with that setting, the tone runs at tt and ss returned to mute one to six times, and of the ff runs only the ripple run at -20 C did, once; the efficiency run at tt read a THD of 0.38 % against 0.04 % in the earlier trtol = 1 run, and the ripple runs at tt gained 2 and 1 bad periods, and a 400 us run still took about 40 minutes on a busy core. This is still open (signoff/pending, handover_flip). torrentmeas.bench prints mute_returns, the count of rises of hold after hand-over, on every tone bench, so each run shows whether it was hit.
 - **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
