@@ -46,3 +46,38 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The hand-over flop fell back to mute for one period at 5.0 V, one carrier period in a hundred.** The flop flipped with no clock edge, inside a single 7 ns time step that ngspice took across a comparator and bridge edge. With the default truncation-error tolerance (trtol = 7) the step was accepted although the flop's nodes had moved from one stable state to the other. With trtol = 1 the 85 C runs were clean, but the -20 C runs at 5.0 V aborted with too small a time step at the source node of the pre-driver's output stage. A 2 ns step ceiling with the default tolerance ran through but still flipped the flop four times. Every bench now runs with Gear integration and trtol = 1, which ran the -20 C case clean (0.42 slope ratio, no bad period) at 1.7 CPU seconds per microsecond.
 - **The hand-over flop still flips with Gear at the default tolerance.** With Gear, trtol = 7 and the bypass of unchanged devices, every one of eight 540 us runs (ripple at tt, ss and ff at both temperature ends, power at tt and ss) fell back to mute one to six times, and the ss, 85 C ripple run gained a bad period from it. A run saved with the flop's inner nodes (power bench, tt, 2.7 V) shows the cause: in one 4 ns step across an edge of cmp_n, with the clock high, the master and the slave latch of sel and the loop through hold and the D logic all solved to the other state. Newton found the latch's other equilibrium, and the truncation-error check passed the step because those nodes hold under 1 fF, whose charge is below ngspice's charge floor (chgtol = 1e-14 C). Two tries that did not help: a kit buffer between the flop and the gates that take sel beside a comparator output (still two to five returns a run), and a 50 ns step ceiling (returns then lasted up to 145 us, since ctrl waits for the comparators to agree with the pattern). chgtol = 1e-16 brought the nodes into the check, but a 400 us run then took over 30 minutes on a busy core. The benches now run with Gear, bypass and chgtol = 1e-15, meant to hold those nodes about as tightly as trtol = 1 did and the large nodes as loosely as trtol = 7. It did not remove the flips: in a clean-clone run of .ci/run with that setting, the tone runs at tt and ss returned to mute one to six times, and of the ff runs only the ripple run at -20 C did, once; the efficiency run at tt read a THD of 0.38 % against 0.04 % in the earlier trtol = 1 run, and the ripple runs at tt gained 2 and 1 bad periods, and a 400 us run still took about 40 minutes on a busy core. This is still open (signoff/pending, handover_flip). torrentmeas.bench prints mute_returns, the count of rises of hold after hand-over, on every tone bench, so each run shows whether it was hit.
 - **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
+
+## Simulator set-ups tried
+
+Each run below is the ripple deck at tt, 5.0 V and -20 °C, run by ngspice directly on the deck that `signoff sim` wrote, with four to seven runs side by side on the 8-core machine. The first window (0 to 30 us) ends before hand-over, so it gives the cost of start-up and mute only and no mute_returns. The step ceiling is the fourth argument of `tran`. Without it ngspice caps the step at the deck's 10 ns print step.
+
+| Method and options | Step ceiling | Accepted points, 0 to 30 us | CPU s / us | mute_returns |
+|---|---|---|---|---|
+| Gear, bypass, chgtol = 1e-15 (the set in CI) | 10 ns | 8,386 | 9.7 | not reached |
+| the same, ctrl's extracted capacitors left out | 10 ns | 8,486 | 8.7 | not reached |
+| Gear | 10 ns | 6,174 | 9.3 | not reached |
+| Gear, trtol = 1 | 10 ns | 10,757 | 13.4 | not reached |
+| ngspice's defaults (trapezoidal) | 10 ns | 4,944 | 6.6 | not reached |
+| bypass | 10 ns | 4,946 | 6.1 | not reached |
+| ngspice's defaults | 50 ns | 2,681 | 4.4 | not reached |
+| bypass | 100 ns | 2,450 | 4.6 | not reached |
+| chgtol = 1e-15, bypass | 50 ns | 3,737 | 5.2 | not reached |
+| trtol = 1, bypass | 50 ns | 5,955 | 7.7 | not reached |
+| Gear | 50 ns | 3,932 | 6.8 | not reached |
+| Gear, bypass, chgtol = 1e-15 | 50 ns | 6,104 | 8.6 | not reached |
+| Gear, trtol = 1 | 50 ns | 8,621 | 11.8 | not reached |
+| KLU with ngspice's defaults, with bypass, with the CI set, and with Gear and trtol = 1 | 10 ns | | none finished in 10 minutes | not reached |
+
+Two things set the cost. With the default tolerances the step sits at its 10 ns ceiling for most of each carrier period (about 250 of the 430 points a period), so a 50 ns ceiling cuts the points by 46 % and the time by a third. Gear and the low charge floor instead add steps under 0.1 ns at each bridge edge (1,650 of the 3,057 points from 20 to 30 us with the CI set, 350 with the defaults), and there the ceiling helps little. Leaving out ctrl's extracted capacitors saves only 10 %, and each Newton iteration costs about 7 ms whatever the set.
+
+The same deck run to 250 us, so that 162 us follow hand-over at 87.5 us, shows what a 50 ns ceiling does to the hand-over flop. Each run below had six side by side.
+
+| Method and options | Step ceiling | Accepted points, 0 to 250 us | CPU s / us | mute_returns after hand-over |
+|---|---|---|---|---|
+| ngspice's defaults | 50 ns | 20,128 | 5.0 | 7 |
+| bypass | 50 ns | 21,897 | 4.4 | 6 |
+| chgtol = 1e-15, bypass | 50 ns | 30,606 | 5.3 | 8 |
+| chgtol = 1e-15 | 50 ns | 30,056 | 5.7 | 4 |
+| Gear | 50 ns | 34,424 | 7.1 | 9 |
+
+Every set with the 50 ns ceiling returned to mute four to nine times in 162 us, against one to six times in 290 us for the CI set at a 10 ns ceiling. The flip therefore grows with the step size, which fits the cause given above (Newton finds the latch's other equilibrium inside a long step), and a longer ceiling alone is no cure. The returns often come in pairs about 1.2 us apart.
