@@ -79,5 +79,6 @@ The same deck run to 250 us, so that 162 us follow hand-over at 87.5 us, shows w
 | chgtol = 1e-15, bypass | 50 ns | 30,606 | 5.3 | 8 |
 | chgtol = 1e-15 | 50 ns | 30,056 | 5.7 | 4 |
 | Gear | 50 ns | 34,424 | 7.1 | 9 |
+| trtol = 1, bypass | 50 ns | 62,394 | 8.8 | 2 |
 
-Every set with the 50 ns ceiling returned to mute four to nine times in 162 us, against one to six times in 290 us for the CI set at a 10 ns ceiling. The flip therefore grows with the step size, which fits the cause given above (Newton finds the latch's other equilibrium inside a long step), and a longer ceiling alone is no cure. The returns often come in pairs about 1.2 us apart.
+Every set with the 50 ns ceiling returned to mute, trtol = 1 twice and the others four to nine times in 162 us, against one to six times in 290 us for the CI set at a 10 ns ceiling. The flip therefore grows with the step size, which fits the cause given above (Newton finds the latch's other equilibrium inside a long step), and a longer ceiling alone is no cure. The returns often come in pairs about 1.2 us apart.
