@@ -66,11 +66,11 @@ Each run below is the ripple deck at tt, 5.0 V and -20 °C, run by ngspice direc
 | Gear | 50 ns | 3,932 | 6.8 | not reached |
 | Gear, bypass, chgtol = 1e-15 | 50 ns | 6,104 | 8.6 | not reached |
 | Gear, trtol = 1 | 50 ns | 8,621 | 11.8 | not reached |
-| KLU with ngspice's defaults, with bypass, with the CI set, and with Gear and trtol = 1 | 10 ns | | none finished in 10 minutes | not reached |
+| KLU with ngspice's defaults, with bypass, with the CI set, and with Gear and trtol = 1 | 10 ns | | none finished in 13 minutes | not reached |
 
-Two things set the cost. With the default tolerances the step sits at its 10 ns ceiling for most of each carrier period (about 250 of the 430 points a period), so a 50 ns ceiling cuts the points by 46 % and the time by a third. Gear and the low charge floor instead add steps under 0.1 ns at each bridge edge (1,650 of the 3,057 points from 20 to 30 us with the CI set, 350 with the defaults), and there the ceiling helps little. Leaving out ctrl's extracted capacitors saves only 10 %, and each Newton iteration costs about 7 ms whatever the set.
+Two things set the cost. With the default tolerances the step sits at its 10 ns ceiling for most of each carrier period (about 250 of the 430 points a period), so a 50 ns ceiling cuts the points by 46 % and the time by a third. Gear and the low charge floor instead add steps under 0.1 ns at each bridge edge (1,650 of the 3,057 points from 20 to 30 us with the CI set, 350 with the defaults), and there the ceiling helps little. Leaving out ctrl's extracted capacitors saves only 10 %, and each Newton iteration costs 7 to 9 ms whatever the set.
 
-The same deck run to 250 us, so that 162 us follow hand-over at 87.5 us, shows what a 50 ns ceiling does to the hand-over flop. Each run below had six side by side.
+The same deck run to 250 us, so that 162 us follow hand-over at 87.5 us, shows what a 50 ns ceiling does to the hand-over flop. The six runs below were started side by side.
 
 | Method and options | Step ceiling | Accepted points, 0 to 250 us | CPU s / us | mute_returns after hand-over |
 |---|---|---|---|---|
