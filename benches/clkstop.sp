@@ -1,17 +1,26 @@
 * clock-loss bench: the clock stops for 20 us with a signal present
-.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=112u t_tone=0
+* The tone starts as the mute ends (hand-over about 48 us after t = 0) and the clock stops at 75 us,
+* so the loop has run for about 25 us when the clock goes. The figures are printed only if hold fell
+* 10 us or more before the stop; otherwise the bench prints nothing and its rows fail.
+.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=75u t_tone=50u
 .include channel.inc
 .save v(xdut.clk_ok) v(xdut.run)
-
-* The control section cannot read t_stop, so its times are written out: the stop is at 112 us.
+* The control section cannot read t_stop, so its times are written out: the stop is at 75 us.
 .control
 set filetype=binary
-tran 10n 134u
+tran 20n 97u
 write channel.raw
 let iabs = abs(i(vsense))
-meas tran i_late max iabs from=127u to=132u
-meas tran t_okfall when v(xdut.clk_ok)=0.9 fall=1 from=112u
+meas tran i_late max iabs from=90u to=95u
+meas tran t_okfall when v(xdut.clk_ok)=0.9 fall=1 from=75u
+meas tran t_holdfall when v(xdut.hold)=0.9 fall=1
 let i_late_ma = i_late*1000
-let clk_ok_fall_us = (t_okfall - 112u)*1e6
-print i_late_ma clk_ok_fall_us
+let clk_ok_fall_us = (t_okfall - 75u)*1e6
+let hold_lead_us = (75u - t_holdfall)*1e6
+print hold_lead_us
+if hold_lead_us ge 10
+  print i_late_ma clk_ok_fall_us
+else
+  echo "Error: hold fell less than 10 us before the clock stopped, so the loop was not running"
+end
 .endc

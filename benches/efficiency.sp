@@ -1,8 +1,8 @@
 * efficiency bench: 16 mW into the receiver at 4 kHz
-.param vbat=3.6 amp=0.508 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=100u
+.param vbat=3.6 amp=0.508 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=50u
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 400u
+tran 20n 335u
 write channel.raw
 .endc

@@ -47,7 +47,7 @@ Vinjectp injectp 0 dc 0 ac 0.5
 Vinjectn injectn 0 dc 0 ac 0.5 180
 
 .control
-* bypass=1 (in [spice] options) let the operating point settle in a wrong state at tt
+* bypass=1 once let the operating point settle in a wrong state at tt, so it stays off here
 option bypass=0
 op
 let idd_ua = i(vidd)*1e6

@@ -1,8 +1,8 @@
 * power bench: full-scale 4 kHz
-.param vbat=2.7 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=100u
+.param vbat=2.7 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=1 t_tone=50u
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 400u
+tran 20n 335u
 write channel.raw
 .endc

@@ -104,7 +104,7 @@ A second reading of the plan found three more cases.
        outputs are then identical and switch correctly.
      - high
      - ``torrentmeas.bench`` finds hand-over from the fall of ``hold`` and fails when it never
-       comes. Offset and idle windows start 40 us after hand-over, and start-up counts to a settled
+       comes. Offset and idle windows start 20 us after hand-over, and start-up counts to a settled
        output after it. The tone benches also print mute_returns, the rises of ``hold`` after
        hand-over.
      - ``tests/test_bench.py`` (a run that stays muted must fail; a return to mute is counted),
@@ -116,3 +116,71 @@ A second reading of the plan found three more cases.
      - The model must take each sample's OTA input offset against input common mode around the
        3.6 V operating point and use it in its PSRR run.
      - Pending with the model.
+
+A reading of the landed channel, block by block, with its figures from its clean-clone CI run and
+its cost measured with short probes of the ripple deck, found seven more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - ctrl's hand-over flop falls back to mute one to six times in a tone run, because ngspice
+       solves a standard-cell latch into its other state inside one time step. The switching row
+       misses at tt, and every tone figure carries the artefact.
+     - high
+     - A simulator set-up that is sound, shown by runs, never a change that hides the flip. Not
+       found yet: of the 22 set-ups in doc/failures.md none ran clean, so the benches use the
+       cheapest set with the fewest returns, and the flip stays open.
+     - Rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple (at most 0) on the
+       runs of each tone bench; pending (handover_flip) while they fail.
+   * - R10
+     - A 400 us tone run costs 2,900 CPU seconds or more with runs side by side, and the whole CI
+       took 104 of its 120 minutes before the extracted OTA, the model and the logic flow.
+     - high
+     - Mute of 16 carrier periods in place of 32, 20 us of settling in place of 40, tone records of
+       335 us and offset and idle records of 125 us, and ngspice's default tolerances with a 20 ns
+       step ceiling in place of Gear with chgtol = 1e-15 (a third of the Newton iterations).
+     - ``.ci/run`` prints its elapsed time; the README gives each bench's CPU seconds.
+   * - R11
+     - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
+       periods, so a servo with about 21 degrees of margin reads 66 degrees.
+     - high
+     - Not repaired yet: record at least 300 us after the step and fail unless the per-period mean
+       has settled.
+     - The planted fault of R7 as a filter capacitor sixteen times too large, which must fail
+       trigen_pm; pending (fault_servo_cap).
+   * - R12
+     - clkstop started a full-scale tone at t = 0 and stopped the clock at 112 us; at ss hand-over
+       could come only after about 110 us, so the bench could read no current with the bridges
+       still muted.
+     - medium
+     - The tone starts at 50 us, as the mute ends, and the clock stops at 75 us. The deck prints
+       its figures only when hold fell 10 us or more before the stop (hold_lead_us), so a run that
+       was still muted fails its rows.
+     - clock_loss_current and clock_watchdog at ss and ff.
+   * - R13
+     - The efficiency, output-power and start-up measurements have no known-answer tests, so
+       efficiency without VDDA power, a gain of -6.02 dB or a start-up from the wrong period would
+       pass.
+     - medium
+     - Not repaired yet: known-answer tests for each.
+     - make test, once written.
+   * - R14
+     - The start-up bench raises en with both supplies already up, so power-up and each
+       self-biased block's start-up are not shown.
+     - medium
+     - Not repaired yet: ramp VBAT and VDDA from zero, then raise en.
+     - startup row at every corner, once the bench ramps the supplies.
+   * - R15
+     - The README called the ripple row met on the schematic OTA, where the row names the
+       extracted one.
+     - low
+     - The README gives the ripple figure as a schematic figure, and the row waits for the drawn
+       OTA (ota_layout in signoff/pending).
+     - README and pending.

@@ -2,7 +2,7 @@
 // tri_clk is clk divided by two and sets the triangle's direction (high = rising). While muted,
 // both bridges get the pattern that the comparators would give at zero input, which toggles in the
 // middle of each ramp, so the bridge common mode sits at VBAT/2 and the integrator inputs reach their
-// operating point. After 32 carrier periods pwm is handed to the comparators at a triangle vertex
+// operating point. After 16 carrier periods pwm is handed to the comparators at a triangle vertex
 // where both comparators agree with the pattern, and hold releases the integrator at the same edge.
 module ctrl (
     input  logic clk,
@@ -16,14 +16,20 @@ module ctrl (
     output logic run,
     output logic hold
 );
-    localparam int MuteClocks = 64;
+    // Mute length, 32 clocks = 16 carrier periods = 40 us. It must let the OTA input common mode
+    // climb from 2/3 of the input CM (bridges low before en) to its operating point through
+    // Rin || Rfb = 167 kohm into Ccm and the T network, about 54 pF, a time constant of 9 us: 40 us is
+    // 4.4 of them, which leaves 7 mV of a 0.6 V step. The hold resistors zero the integrator with a
+    // 10 us time constant in the same time. Each carrier period more costs every channel run of CI
+    // 2.5 us of simulation.
+    localparam int MuteClocks = 32;
 
     logic enabled;
     logic [1:0] sync;
     logic go;
     logic pattern_q;
     logic pattern;
-    logic [6:0] count;
+    logic [5:0] count;
     logic done;
     logic sel;
 
@@ -49,11 +55,11 @@ module ctrl (
     assign go = sync[1];
 
     // mute counter, stops once done
-    assign done = count == 7'(MuteClocks);
+    assign done = count == 6'(MuteClocks);
 
     always_ff @(posedge clk or negedge go)
         if (!go) count <= '0;
-        else if (!done) count <= count + 7'd1;
+        else if (!done) count <= count + 6'd1;
 
     // Hand-over samples the comparators directly at the triangle vertex, where neither can be
     // switching, so no synchroniser stage (and its extra period of delay) is put in front.

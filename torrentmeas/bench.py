@@ -13,7 +13,7 @@ from . import power, raw, ripple, spectrum, waveform
 from .waveform import MeasureError
 
 LOAD_OHMS = 32.0
-SETTLE = 40e-6
+SETTLE = 20e-6
 
 
 def vector(plot, name):

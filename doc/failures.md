@@ -82,3 +82,43 @@ The same deck run to 250 us, so that 162 us follow hand-over at 87.5 us, shows w
 | trtol = 1, bypass | 50 ns | 62,394 | 8.8 | 2 |
 
 Every set with the 50 ns ceiling returned to mute, trtol = 1 twice and the others four to nine times in 162 us, against one to six times in 290 us for the CI set at a 10 ns ceiling. The flip therefore grows with the step size, which fits the cause given above (Newton finds the latch's other equilibrium inside a long step), and a longer ceiling alone is no cure. The returns often come in pairs about 1.2 us apart.
+
+### With the 16-period mute
+
+ctrl's mute was then cut from 32 to 16 carrier periods, so hand-over comes at 47.5 us on this deck, and the deck was run again by ngspice with the flop's inner nodes saved (six to eight runs side by side). Each row is one run from t = 0; "iterations per us" counts ngspice's transient Newton iterations, which set the cost on any machine.
+
+| Method and options | Step ceiling | Run (us) | Accepted points | Iterations per us | CPU s / us | Hand-over (us) | mute_returns after it |
+|---|---|---|---|---|---|---|---|
+| ngspice's defaults (trapezoidal) | 50 ns | 150 | 12,213 | 624 | 2.26 | 47.5 | 5 in 102 us |
+| bypass | 50 ns | 150 | 12,221 | 591 | 1.80 | 47.5 | 7 in 102 us |
+| Gear, bypass, chgtol = 1e-15 (the earlier CI set) | 10 ns | 150 | 50,667 | 1,791 | 5.19 | 47.5 | 1 in 102 us |
+| ngspice's defaults | 10 ns | 150 | 22,930 | 712 | 2.91 | 34.4, during mute | 1 in 116 us |
+| ngspice's defaults | 20 ns | 200 | 21,443 | 617 | 1.93 | 47.5 | 2 in 152 us |
+| chgtol = 1e-16 | 10 ns | 150 | 33,982 | 1,052 | 3.42 | 33.1, during mute | 0 in 117 us |
+| chgtol = 1e-16 | 50 ns | 150 | 26,593 | 955 | 3.06 | 47.5 | 4 in 102 us |
+| chgtol = 1e-16, bypass | 50 ns | 150 | 25,313 | 961 | 2.42 | 47.5 | 7 in 102 us |
+| chgtol = 1e-17 | 50 ns | 150 | 38,494 | 1,233 | 3.73 | 47.5 | 3 in 102 us |
+| chgtol = 1e-17, bypass | 50 ns | 150 | 37,921 | 1,279 | 3.15 | 47.5 | 4 in 102 us |
+| Gear | 50 ns | 150 | 19,993 | 876 | 2.66 | 47.5 | 4 in 102 us |
+| Gear, chgtol = 1e-16 | 50 ns | 150 | 49,026 | 1,817 | 5.76 | 47.5 | 4 in 102 us |
+| xmu = 0.3 (damped trapezoidal) | 50 ns | 150 | 13,218 | 641 | 1.93 | 47.5 | 9 in 102 us |
+| gmin = 1e-10 | 10 ns | 200 | 30,904 | 788 | 2.35 | 43.1, during mute | 3 in 157 us |
+| gmin = 1e-10 | 20 ns | 200 | 22,299 | 656 | 2.16 | 47.5 | 8 in 152 us |
+| gmin = 1e-10 | 50 ns | 150 | 13,443 | 537 | 1.57 | 47.5 | 1 in 102 us |
+| gmin = 1e-9 | 10 ns | 200 | 31,398 | 809 | 2.49 | 47.5 | 5 in 152 us |
+| gmin = 1e-9 | 50 ns | 200 | 17,080 | 609 | 1.86 | 47.5 | 10 in 152 us |
+| gmin = 1e-9, bypass | 50 ns | 200 | 18,325 | 545 | 1.37 | 47.5 | 5 in 152 us |
+| trtol = 1 | 50 ns | 70 | 16,206 | 1,339 | 4.87 | 47.5 | 0 in 22 us |
+| reltol = 1e-4 | 50 ns | 70 | 19,470 | 1,626 | 6.59 | 47.5 | 0 in 22 us |
+| chgtol = 1e-16, bypass, reltol = 5e-4 | 50 ns | aborted at 122 | | | | 47.5 | 2 in 74 us |
+
+No set was sound. Every run long enough to show it fell back to mute after hand-over, and three runs with a 10 ns ceiling handed over during mute (sel rose with no clock edge, before the counter was done), which is as unreachable a state. The runs with trtol = 1 and reltol = 1e-4 were too short to tell, and cost two to three times as many iterations per microsecond as the defaults. The run with reltol = 5e-4 stopped with "timestep too small" at the pre-driver's high-side drive node, 4 ns after a return to mute. Four diagnostic runs narrowed the cause, each on the deck with the 50 ns ceiling and the defaults, whose first return comes at 53.110 us:
+
+- ctrl on an ideal supply of its own: the same return at the same 53.110 us, so VDDA's wiring is not the path.
+- ctrl's extracted capacitors left out: still two returns in 22 us.
+- a kit buffer pair between the flop and the gates that take sel: still four returns in 102 us.
+- itl4 = 4 in place of 10: a run identical to the point, so this ngspice does not end a time point's Newton loop at that count.
+
+The saved nodes show three kinds of return: both latches of the flop flipping in one step across a comparator and bridge edge (clock high); the slave alone flipping in a 1.3 ns step after a comparator edge (clock low, Gear); and a flip in a quiet stretch with no edge anywhere, in the first point after the step was cut from 50 ns to 0.79 ns, a cut by 64 that two failed Newton solves in a row give. In one of those the synchroniser's flop (go) collapsed in the same step as sel. A return with no edge nearby, and two flops at once, point at ngspice restarting a failed time point from its last Newton iterate rather than from the prediction, so that a failed solve elsewhere can leave a latch in its other state; this is not settled.
+
+The benches now run with ngspice's defaults and a 20 ns step ceiling: 617 iterations per microsecond against 1,791 for the earlier set, which brings CI within its time, and two returns in 152 us, as few as any set that fits. The returns stay open in signoff/pending, and the rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple make every run show them.
