@@ -8,7 +8,7 @@
 * The control section cannot read t_stop, so its times are written out: the stop is at 75 us.
 .control
 set filetype=binary
-tran 20n 97u
+tran 10n 97u
 write channel.raw
 let iabs = abs(i(vsense))
 meas tran i_late max iabs from=90u to=95u

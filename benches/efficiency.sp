@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 20n 335u
+tran 10n 335u
 write channel.raw
 .endc

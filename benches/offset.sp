@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 20n 125u
+tran 10n 125u
 write channel.raw
 .endc

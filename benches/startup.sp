@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 20n 110u
+tran 10n 110u
 write channel.raw
 .endc

@@ -121,4 +121,6 @@ No set was sound. Every run long enough to show it fell back to mute after hand-
 
 The saved nodes show three kinds of return: both latches of the flop flipping in one step across a comparator and bridge edge (clock high); the slave alone flipping in a 1.3 ns step after a comparator edge (clock low, Gear); and a flip in a quiet stretch with no edge anywhere, in the first point after the step was cut from 50 ns to 0.79 ns, a cut by 64 that two failed Newton solves in a row give. In one of those the synchroniser's flop (go) collapsed in the same step as sel. A return with no edge nearby, and two flops at once, point at ngspice restarting a failed time point from its last Newton iterate rather than from the prediction, so that a failed solve elsewhere can leave a latch in its other state; this is not settled.
 
-The benches now run with ngspice's defaults and a 20 ns step ceiling: 617 iterations per microsecond against 1,791 for the earlier set, which brings CI within its time, and two returns in 152 us, as few as any set that fits. The returns stay open in signoff/pending, and the rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple make every run show them.
+Three efficiency runs (tt, 3.6 V, 16 mW, 335 us: the nominal run and the first two mismatch samples) then compared the two cheapest candidates. With the defaults and a 20 ns ceiling the nominal run returned to mute four times, for long enough that it read a gain of 4.6 dB and a THD of 32 %, and an idle run gained a bad period. With the defaults and the 10 ns ceiling of the decks' print step the same three runs returned 1, 0 and 1 times and read 6.05 to 6.07 dB and 0.13 to 0.29 % THD, at about 710 Newton iterations per microsecond (860 to 920 CPU seconds a run, eight side by side).
+
+The benches now run with ngspice's defaults and the 10 ns ceiling: about 710 iterations per microsecond against 1,791 for the earlier set, which brings CI within its time. The returns stay open in signoff/pending, and the rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple make every run show them.
