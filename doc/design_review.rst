@@ -169,8 +169,10 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        efficiency without VDDA power, a gain of -6.02 dB or a start-up from the wrong period would
        pass.
      - medium
-     - Not repaired yet: known-answer tests for each.
-     - make test, once written.
+     - Known-answer tests on a synthetic BD channel: output power within 0.5 % of (0.3 VBAT)^2 / 64,
+       efficiency with 18 mW from the battery and 7.2 mW from VDDA (101 % if VDDA were left out),
+       gain of 1.08 V over 0.2 V, and a start-up that settles inside a known carrier period.
+     - ``tests/test_bench.py`` in ``make test``.
    * - R14
      - The start-up bench raises en with both supplies already up, so power-up and each
        self-biased block's start-up are not shown.

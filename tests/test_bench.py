@@ -7,21 +7,25 @@ from torrentmeas import bench, raw
 VBAT = 3.6
 
 
-def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None):
+def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6):
     base = bd_channel(0.45, tone=4e3, depth=depth, step=5e-9, periods=periods)
     time = base["time"]
-    # mute for the first 10 us, then hand-over
-    hold = np.where(time < 10e-6, 1.8, 0.0) if hold_falls else np.full_like(time, 1.8)
+    # mute for the first 10 us (or until handover), then hand-over
+    hold = np.where(time < handover, 1.8, 0.0) if hold_falls else np.full_like(time, 1.8)
     if hold_back is not None:
         # falls back to mute for one carrier period
         hold[(time >= hold_back) & (time < hold_back + 2.5e-6)] = 1.8
     outp, outn = VBAT * base["outp"] + offset, VBAT * base["outn"]
+    if settle_at is not None:
+        # the offset decays to nothing at settle_at, so the output settles there
+        outp = np.where(time < settle_at, outp, VBAT * base["outp"])
     vectors = {"time": time, "v(xdut.tri_clk)": 1.8 * base["tri_clk"], "v(xdut.hold)": hold, "v(xdut.tri)": base["tri"],
                "v(xdut.vop)": base["vop"], "v(xdut.von)": base["von"], "v(outp)": outp, "v(outn)": outn,
-               "v(vbat)": np.full_like(time, VBAT), "i(vbat_src)": np.full_like(time, -1e-3),
-               "v(vdda)": np.full_like(time, 1.8), "i(vdda_src)": np.full_like(time, -0.5e-3),
+               "v(vbat)": np.full_like(time, VBAT), "i(vbat_src)": np.full_like(time, -battery_ma),
+               "v(vdda)": np.full_like(time, 1.8), "i(vdda_src)": np.full_like(time, -vdda_ma),
                "i(vsense)": (outp - outn) / 32.0, "v(inp)": 0.9 + 0.1 * np.sin(2 * np.pi * 4e3 * time),
-               "v(inn)": 0.9 - 0.1 * np.sin(2 * np.pi * 4e3 * time), "v(en)": np.where(time < 1e-6, 0.0, 1.8)}
+               "v(inn)": 0.9 - 0.1 * np.sin(2 * np.pi * 4e3 * time), "v(en)": np.where(time < 1e-6, 0.0, 1.8),
+               "v(xdut.vip)": np.where(time < 30e-6, 1.0, 1.2), "v(xdut.vin)": np.full_like(time, 1.1)}
     raw.write(path, vectors)
     return path
 
@@ -91,3 +95,49 @@ def test_supplies_must_be_given(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = channel_raw(tmp_path / "channel.raw")
     assert bench.main(["idle", "--raw", str(path)]) == 2
+
+
+# Known answers for the efficiency, output-power and start-up measurements (design review R13);
+# the PWM edges on the 5 ns grid put the load power 0.3 % off its ideal, inside the 0.5 % allowed.
+# Naturally sampled BD outputs carry a differential fundamental of depth * VBAT, so with depth 0.3
+# at 3.6 V the receiver sees 1.08 V and 33.75 mA, 18.225 mW in 32 ohm. The inputs differ by 0.2 V.
+LOAD_MW = (0.3 * VBAT) ** 2 / (2 * 32.0) * 1e3
+
+
+def test_output_power_known_answer(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", periods=1.3)
+    assert bench.main(["power", "--raw", str(path)]) == 0
+    found = figures(capsys)
+    assert found["pout_mw"] == pytest.approx(LOAD_MW, rel=5e-3)
+    assert found["thd_pct"] < 0.5
+    assert found["bad_periods"] == 0
+
+
+def test_efficiency_known_answer(tmp_path, capsys, supplies):
+    # 5 mA from the battery and 4 mA from VDDA: 18 mW and 7.2 mW, so leaving VDDA out would read 101 %
+    path = channel_raw(tmp_path / "channel.raw", periods=1.3, battery_ma=5e-3, vdda_ma=4e-3)
+    assert bench.main(["efficiency", "--raw", str(path)]) == 0
+    found = figures(capsys)
+    assert found["pbat_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert found["pvdda_mw"] == pytest.approx(7.2, rel=1e-6)
+    assert found["eff_pct"] == pytest.approx(100 * LOAD_MW / 25.2, rel=5e-3)
+    # gain of the output over the input, not its inverse: 1.08 V over 0.2 V
+    assert found["gain_db"] == pytest.approx(20 * np.log10(1.08 / 0.2), abs=0.02)
+
+
+def test_startup_counts_from_en_to_the_settled_period(tmp_path, capsys, supplies):
+    # en rises at 1 us and hand-over comes at 25 us. A 50 mV offset ends at 41.5 us, inside the
+    # carrier period from 40 to 42.5 us, whose mean is then 30 mV off, so the first settled period
+    # starts at 42.5 us: 41.5 us after en. The OTA input common mode is 1.05 V until 30 us.
+    path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6)
+    assert bench.main(["startup", "--raw", str(path)]) == 0
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(41.5, abs=0.01)
+    assert found["handover_us"] == pytest.approx(24.0, abs=0.01)
+    assert found["mute_cm_min_v"] == pytest.approx(1.05, abs=1e-6)
+
+
+def test_startup_fails_when_mute_ends_early(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0)
+    assert bench.main(["startup", "--raw", str(path)]) == 1
+    assert "within 20 us of en" in capsys.readouterr().err

@@ -71,7 +71,7 @@ The comparator's delay misses its 15 ns budget at tt and ss on the falling edge 
 
 ## Operation
 
-When en rises, bias and trigen start and the triangle comes into its window, so clk_ok rises. ctrl then synchronises the start and mutes for 32 carrier periods. In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. After the 32 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+When en rises, bias and trigen start and the triangle comes into its window, so clk_ok rises. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. After the 32 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
 en low drops run at once, and so does clk_ok low, which trigen asserts within about 2 µs of a stopped clock. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
