@@ -75,9 +75,10 @@ yet, and the part stands in ``signoff/pending``.
      - medium
      - 40 us of settling, the mute counter stops after release, bridge devices as few instances
        with nf, and the channel's rate is measured.
-     - The README gives the measured rate and the whole CI time. The rate on the CI machine is
-       about 3.9 CPU seconds per microsecond, above the plan's 1.5, and stands in signoff/pending
-       (sim_rate); the tone benches start the tone after hand-over to keep each record at 400 us.
+     - The README gives the measured rate, the whole CI time and each bench's seconds. The rate is
+       2.3 to 3.5 CPU seconds per microsecond with eight runs side by side, above the plan's 1.5,
+       and stands in signoff/pending (sim_rate); the tone benches start the tone as the mute ends,
+       so each tone record is 335 us (R10).
 
 A second reading of the plan found three more cases.
 
