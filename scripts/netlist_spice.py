@@ -34,6 +34,18 @@ def net_names(module):
     return names
 
 
+def stable_capacitors(body):
+    """Magic writes a cell's capacitors in a different order on each run, and ngspice's result
+    depends on the order of its elements, so they are sorted by their nodes and value and numbered
+    again: the same layout then gives the same netlist, and CI the same figures."""
+    capacitor = re.compile(r"(?i)^C\w*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+    found = [capacitor.match(line) for line in body]
+    caps = sorted((tuple(sorted(match.group(1, 2))), match.group(3)) for match in found if match)
+    others = [line for line, match in zip(body, found) if not match]
+    lines = [f"C{index} {a} {b} {value}" for index, ((a, b), value) in enumerate(caps)]
+    return others[:-1] + lines + others[-1:]
+
+
 def extracted_cells(folder, kinds, pins):
     """The extracted cells, each with the kit's port order and without capacitors of zero."""
     texts = []
@@ -51,7 +63,7 @@ def extracted_cells(folder, kinds, pins):
         lines[header[0]] = f".subckt {kind} {' '.join(pins[kind])}"
         body = [line for line in lines[header[0]:] if not re.match(r"(?i)^C\w*\s+\S+\s+\S+\s+0\s*$", line)]
         end = next(index for index, line in enumerate(body) if line.lower().startswith(".ends"))
-        texts.append("\n".join(body[:end + 1]))
+        texts.append("\n".join(stable_capacitors(body[:end + 1])))
     return "\n\n".join(texts) + "\n"
 
 
