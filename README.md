@@ -17,17 +17,17 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 7f9de6e, that is one `signoff run signoff/torrent_bridge.toml`, on the schematics (every block as transistors, ctrl as its synthesised standard cells extracted from the kit's layout, estimated wire loads), with ngspice's default tolerances and a 10 ns step ceiling. "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. No block is drawn yet, so no figure is from an extracted layout, and the rows that are judged on the model wait for it. Tone runs still return to mute for a while after hand-over, an artefact of the simulator (see Simulation rate); the count of each run is given where it bears on a figure.
+Every figure below comes from one clean-clone run of `.ci/run` at commit 3d66bb3, that is one `signoff run signoff/torrent_bridge.toml`, on the schematics (every block as transistors, ctrl as its synthesised standard cells extracted from the kit's layout, estimated wire loads), with ngspice's default tolerances and a 10 ns step ceiling. "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. No block is drawn yet, so no figure is from an extracted layout, and the rows that are judged on the model wait for it. Tone runs still return to mute for a while after hand-over, an artefact of the simulator (see Simulation rate); the count of each run is given where it bears on a figure.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.04 dB (3 returns to mute) | (tt only) | met |
+| gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.05 dB (4 returns to mute) | (tt only) | met |
 | pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
-| pout_thd: THD at that power | ≤ 1 % | 0.16 % (1 return) | 0.16 % (tt) | met; 0.056 % at ff and 0.063 % at ss, with no return |
-| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.3 % | 87.2 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C | ≤ 0.7 | 0.417, 0.405 | 0.476 (ff, 85 °C, 3 returns) | met on the schematic only; the row names the extracted OTA, which is not drawn yet |
-| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0, 2 | 2 (tt and ff, 85 °C) | missed, pending: 1 at ff, -20 °C, none at ss; every run with a bad period also returned to mute |
-| offset: 10 mismatch samples | ≤ 20 mV | | 6.33 mV | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.075 % | 0.079 % (ss) | met, with no return in any power run |
+| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.5 % | 87.0 % (ff) | met |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C | ≤ 0.7 | 0.417, 0.411 | 0.436 (ff, -20 °C, 3 returns) | met on the schematic only; the row names the extracted OTA, which is not drawn yet |
+| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0, 4 | 4 (tt, 85 °C and ff, -20 °C) | missed, pending: 3 at ff, 85 °C, 1 at ss, -20 °C; every run with a bad period also returned to mute |
+| offset: 10 mismatch samples | ≤ 20 mV | | 6.41 mV | met |
 | idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.74 mW | (tt only) | met |
 | startup: enable to settled output | ≤ 200 µs | 50.5 µs | 50.5 µs (tt) | met |
 | ota_pm: OTA loop in its network | ≥ 60° | 75.8° | 73.2° (ff) | met |
@@ -46,15 +46,15 @@ Rows of our own, from the design review and the pre-driver's budget:
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 4.8e-12 mA (ss) | met |
-| clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.152 mA (ff) | met; hold fell 26 µs before the stop |
+| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 6.7e-12 mA (ss) | met |
+| clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.151 mA (ff) | met; hold fell 26 µs before the stop |
 | clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 0.97 µs (ss) | met |
 | mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 0.963 V | | met |
 | mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.918 V | met |
 | idle_switching: bad periods at idle | 0 | 0 | | met |
 | dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.39, 2.20 ns | 2.36, 2.20 ns | met |
 | bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
-| mute_returns_efficiency, mute_returns_power, mute_returns_ripple: returns to mute after hand-over | 0 | 3, 1, and 0 and 3 | 3 (tt) | missed, pending: 1 at ss and ff in the efficiency runs, none at ss or ff in the power runs, 0 and 0 at ss and 1 and 3 at ff in the ripple runs |
+| mute_returns_efficiency, mute_returns_power, mute_returns_ripple: returns to mute after hand-over | 0 | 4, 0, and 0 and 5 | 5 (ss efficiency, tt ripple at 85 °C) | missed, pending for efficiency and ripple: 5 at ss and 2 at ff in the efficiency runs, none in any power run, 1 and 0 at ss and 3 and 2 at ff in the ripple runs (-20 and 85 °C) |
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
@@ -107,25 +107,25 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation rate
 
-The channel benches run with ngspice's default integration and tolerances (trapezoidal rule, trtol = 7, chgtol = 1e-14, no bypass), and each deck's 10 ns print step caps the time step. The channel then costs about 710 Newton iterations for each microsecond of circuit time (three efficiency runs at tt, counted by ngspice's rusage outside CI), and 2.3 to 3.5 CPU seconds per microsecond with eight runs side by side on this 8-core machine in the CI run below: the ripple run at tt, -20 °C and 5.0 V took 783 s for its 335 µs, and at ff, -20 °C 1,169 s. The plan counted on 1.5, and the difference stands in signoff/pending (sim_rate). The set used before (Gear, bypass and chgtol = 1e-15) cost 2.5 times as many iterations, and CI took 106 minutes with it and the longer records of that time.
+The channel benches run with ngspice's default integration and tolerances (trapezoidal rule, trtol = 7, chgtol = 1e-14, no bypass), and each deck's 10 ns print step caps the time step. The channel then costs about 710 Newton iterations for each microsecond of circuit time (three efficiency runs at tt, counted by ngspice's rusage outside CI), and 2.4 to 3.6 CPU seconds per microsecond with eight runs side by side on this 8-core machine in the CI run below: the ripple run at tt, -20 °C and 5.0 V took 803 s for its 335 µs, and at ff, -20 °C 1,211 s. The plan counted on 1.5, and the difference stands in signoff/pending (sim_rate). The set used before (Gear, bypass and chgtol = 1e-15) cost 2.5 times as many iterations, and CI took 106 minutes with it and the longer records of that time.
 
 Each tone record is the mute (16 carrier periods, hand-over at about 48 µs after t = 0), 20 µs of settling after hand-over and one 4 kHz period, with the tone starting as the mute ends, so the tone benches run 335 µs. Offset and idle take 20 carrier periods after the same settling, 125 µs in all, and the start-up bench runs 110 µs.
 
-The clean-clone run of `.ci/run` at commit 7f9de6e took 2,179 s (36 minutes) on 8 cores, of which the spec check of `signoff run` took 2,094 s and its fault run 61 s. Its runs, in seconds of one core each (every run is one ngspice process on one thread, eight side by side, timed from the file times of its run folder):
+The clean-clone run of `.ci/run` at commit 3d66bb3 took 2,116 s (35 minutes) on 8 cores, of which the spec check of `signoff run` took 2,048 s and its fault run 46 s. Two earlier clean-clone runs of the same circuit took 36 and 34 minutes; they read other returns, because Magic then wrote the extracted capacitors in a different order on each run (doc/failures.md), which scripts/netlist_spice.py now fixes. Its runs, in seconds of one core each (every run is one ngspice process on one thread, eight side by side, timed from the file times of its run folder):
 
 | Bench | Runs | Seconds, all runs | Longest run |
 |---|---|---|---|
-| ripple | 6 | 5,487 | 1,169 (ff, -20 °C) |
-| offset | 10 | 3,089 | 338 |
-| efficiency | 3 | 2,466 | 828 (tt) |
-| power | 3 | 2,291 | 789 (ff) |
-| startup | 4 | 1,096 | 325 (ff) |
-| clkstop | 2 | 487 | 264 (ff) |
-| idle | 1 | 286 | 286 |
-| bridge | 3 | 174 | 64 (ss) |
-| sequence | 2 | 147 | 76 (ff) |
-| trigen_loop | 3 | 67 | 24 (tt) |
-| ota_loop | 3 | 2 | 1 |
-| all | 40 | 15,591 | |
+| ripple | 6 | 5,773 | 1,211 (ff, -20 °C) |
+| offset | 10 | 2,944 | 349 |
+| efficiency | 3 | 2,513 | 880 (ff) |
+| power | 3 | 2,458 | 826 (ss) |
+| startup | 4 | 910 | 252 (ff) |
+| clkstop | 2 | 370 | 186 (ss) |
+| idle | 1 | 268 | 268 |
+| sequence | 2 | 131 | 69 (ss) |
+| bridge | 3 | 130 | 45 (ss) |
+| trigen_loop | 3 | 62 | 21 (ff) |
+| ota_loop | 3 | 1 | 0 |
+| all | 40 | 15,561 | |
 
 Some tone runs still return to mute after hand-over, which ctrl never commands while en and clk_ok stay high: ngspice solves the hand-over flop into its other state inside one time step. Each tone bench prints how often (mute_returns), and the rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple hold every run to none. Of the 22 set-ups tried in doc/failures.md (Gear, charge floors down to 1e-17 C, trtol = 1, reltol = 1e-4, gmin, damped trapezoidal, step ceilings from 10 to 50 ns) none ran clean, and the cause is not settled; it stands in signoff/pending (handover_flip), with the rows.

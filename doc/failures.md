@@ -124,3 +124,9 @@ The saved nodes show three kinds of return: both latches of the flop flipping in
 Three efficiency runs (tt, 3.6 V, 16 mW, 335 us: the nominal run and the first two mismatch samples) then compared the two cheapest candidates. With the defaults and a 20 ns ceiling the nominal run returned to mute four times, for long enough that it read a gain of 4.6 dB and a THD of 32 %, and an idle run gained a bad period. With the defaults and the 10 ns ceiling of the decks' print step the same three runs returned 1, 0 and 1 times and read 6.05 to 6.07 dB and 0.13 to 0.29 % THD, at about 710 Newton iterations per microsecond (860 to 920 CPU seconds a run, eight side by side).
 
 The benches now run with ngspice's defaults and the 10 ns ceiling: about 710 iterations per microsecond against 1,791 for the earlier set, which brings CI within its time. The returns stay open in signoff/pending, and the rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple make every run show them.
+
+### Two CI runs of one circuit, two sets of returns
+
+Two clean-clone runs of `.ci/run` (commits 7f9de6e and 0676ce2, which differ only in tests and documents) gave different returns to mute: the efficiency runs returned 3, 1 and 1 times at tt, ss and ff in the first and 0, 2 and 1 in the second, the ripple run at tt, -20 °C 0 and then 2 times, and the switching row read bad periods in three runs and then in four. Magic writes each extracted cell's capacitors in a different order on each run, so ngspice solved the same circuit with its elements in another order, and the flop flipped elsewhere. That the same circuit flips at different places with its elements reordered is one more sign that the returns are numerical. scripts/netlist_spice.py now sorts each cell's capacitors by their nodes and value and numbers them again, so one layout gives one netlist and CI the same figures on each run.
+
+The first run with the sorted capacitors (commit 3d66bb3, 35 minutes) returned to mute 4, 5 and 2 times in the efficiency runs (tt, ss, ff), never in the power runs, and 0 to 5 times in the ripple runs, and its ripple run at tt, -20 °C handed over at 40.6 us, during mute, with no return after.
