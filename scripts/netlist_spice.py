@@ -35,12 +35,13 @@ def net_names(module):
 
 
 def stable_capacitors(body):
-    """Magic writes a cell's capacitors in a different order on each run, and ngspice's result
-    depends on the order of its elements, so they are sorted by their nodes and value and numbered
-    again: the same layout then gives the same netlist, and CI the same figures."""
+    """A cell body without its capacitors of zero, and the others sorted. Magic writes a cell's
+    capacitors in a different order on each run, and ngspice's result depends on the order of its
+    elements, so they are sorted by their nodes and value and numbered again: the same layout then
+    gives the same netlist, and CI the same figures."""
     capacitor = re.compile(r"(?i)^C\w*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
     found = [capacitor.match(line) for line in body]
-    caps = sorted((tuple(sorted(match.group(1, 2))), match.group(3)) for match in found if match)
+    caps = sorted((tuple(sorted(match.group(1, 2))), match.group(3)) for match in found if match and match.group(3) != "0")
     others = [line for line, match in zip(body, found) if not match]
     lines = [f"C{index} {a} {b} {value}" for index, ((a, b), value) in enumerate(caps)]
     return others[:-1] + lines + others[-1:]
@@ -61,7 +62,7 @@ def extracted_cells(folder, kinds, pins):
         if sorted(ports) != sorted(pins[kind]):
             raise SystemExit(f"netlist_spice: {kind} is extracted with ports {ports}, the kit has {pins[kind]}")
         lines[header[0]] = f".subckt {kind} {' '.join(pins[kind])}"
-        body = [line for line in lines[header[0]:] if not re.match(r"(?i)^C\w*\s+\S+\s+\S+\s+0\s*$", line)]
+        body = lines[header[0]:]
         end = next(index for index, line in enumerate(body) if line.lower().startswith(".ends"))
         texts.append("\n".join(stable_capacitors(body[:end + 1])))
     return "\n\n".join(texts) + "\n"
