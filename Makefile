@@ -10,9 +10,9 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl venv test bench signoff pending budget core model thd-long datasheet clean
+.PHONY: all ctrl sim venv test bench signoff pending budget core model thd-long datasheet clean
 
-all: ctrl venv
+all: ctrl sim venv
 
 # Python for the measurements and tests
 venv: $(STAMP)
@@ -37,17 +37,34 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/extract_cells.tcl scripts/ne
 		> ../magic.log 2>&1 </dev/null
 	$(PYTHON) scripts/netlist_spice.py build/ctrl/ctrl.json $@ --cells build/ctrl/cells
 
+# simulator
+# The benches run on the ngspice of Debian's package. The build in /usr/local/bin is configured with
+# --enable-predictor, and with it ngspice solved ctrl's flops into their other state after hand-over
+# (doc/failures.md, Simulator set-ups tried). The link is made only for a build without it.
+NGSPICE ?= /usr/bin/ngspice
+SIM := build/sim
+
+sim: $(SIM)/ngspice
+
+$(SIM)/ngspice:
+	mkdir -p $(SIM)
+	printf '* simulator build\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nversion -f\n.endc\n.end\n' > $(SIM)/version.sp
+	$(NGSPICE) -b $(SIM)/version.sp > $(SIM)/version.log 2>&1
+	grep -q '^\*\* ngspice-' $(SIM)/version.log
+	! grep -q 'enable-predictor' $(SIM)/version.log
+	ln -sf $(NGSPICE) $@
+
 # measurement tests
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner; every block is a schematic until it is drawn
-bench: ctrl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
+bench: ctrl sim
+	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 	@echo "source: schematic (transistor netlists of every block, no drawn layout yet)"
 
-signoff: ctrl
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+signoff: ctrl sim
+	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending

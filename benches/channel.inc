@@ -3,11 +3,15 @@
 xdut inp inn clk en vref outp outn vbat vdda agnd pgnd torrent_bridge
 
 * supplies
-Vbat_src vbat_cell 0 {vbat}
+* With t_up > 0 the channel powers up from zero: VBAT rises from 0.1 to 0.4 t_up, then VDDA and the
+* reference from 0.5 to 0.8 t_up, and the clock starts once VDDA is up. With t_up = 0 every source is
+* up from t = 0.
+.param up_from={t_up > 0 ? 0 : 1}
+Vbat_src vbat_cell 0 pwl(0 {up_from*vbat} {0.1*t_up+1n} {up_from*vbat} {0.4*t_up+2n} {vbat})
 Rbat vbat_cell vbat 0.1
 Cbat vbat bat_esr 4.7u
 Rbat_esr bat_esr 0 0.01
-Vdda_src vdda_cell 0 {vdd}
+Vdda_src vdda_cell 0 pwl(0 {up_from*vdd} {0.5*t_up+1n} {up_from*vdd} {0.8*t_up+2n} {vdd})
 Rdda vdda_cell vdda 0.5
 Cdda vdda dda_esr 1u
 Rdda_esr dda_esr 0 0.02
@@ -16,11 +20,12 @@ Vpgnd pgnd 0 0
 
 * reference, clock and enable
 * The clock is gated off for 20 us from t_stop; benches that keep it running leave t_stop past their end.
-Vref_src vref_src 0 0.9
+Vref_src vref_src 0 pwl(0 {up_from*0.9} {0.5*t_up+1n} {up_from*0.9} {0.8*t_up+2n} 0.9)
 Rref_src vref_src vref 100
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 0.624u 1.25u)
 Vclk_gate clk_gate 0 pwl(0 1 {t_stop} 1 {t_stop+1n} 0 {t_stop+20u} 0 {t_stop+20u+1n} 1)
-Bclk clk_drive 0 v=v(clk_src)*v(clk_gate)
+Vclk_up clk_up 0 pwl(0 {up_from} {0.8*t_up+2n} {up_from} {0.8*t_up+3n} 1)
+Bclk clk_drive 0 v=v(clk_src)*v(clk_gate)*v(clk_up)
 Rclk clk_drive clk 100
 Ven en_src 0 pulse(0 {vdd} {t_en} 2n 2n 1 2)
 Ren en_src en 1k

@@ -31,7 +31,7 @@ Lload load_b outn 100u
 
 .save v(outp) v(outn) i(vsense)
 .control
-tran 10n 70u
+tran 10n 70u 0 50n
 let iabs = abs(i(vsense))
 meas tran i_max max iabs from=0 to=70u
 meas tran outp_max max v(outp) from=0 to=70u

@@ -178,8 +178,10 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - The start-up bench raises en with both supplies already up, so power-up and each
        self-biased block's start-up are not shown.
      - medium
-     - Not repaired yet: ramp VBAT and VDDA from zero, then raise en.
-     - startup row at every corner, once the bench ramps the supplies.
+     - The start-up bench powers the channel up from zero: VBAT rises from 2 to 8 us, VDDA and the
+       reference from 10 to 16 us, the clock starts at 16 us and en rises at 24 us. Start-up is
+       still timed from en.
+     - startup row at every corner (``benches/startup.sp``, ``t_up = 20u``).
    * - R15
      - The README called the ripple row met on the schematic OTA, where the row names the
        extracted one.
