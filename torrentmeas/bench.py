@@ -9,11 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import power, raw, ripple, spectrum, waveform
+from . import clipping, power, raw, ripple, spectrum, waveform
 from .waveform import MeasureError
 
 LOAD_OHMS = 32.0
 SETTLE = 20e-6
+GAIN = 2.0
+FULL_SCALE_OUT = 1.5
 
 
 def vector(plot, name):
@@ -165,7 +167,24 @@ def startup(channel, tone):
     return {"settle_us": (settled - begin) * 1e6, "handover_us": (handover - begin) * 1e6, "mute_cm_min_v": float(common[during].min())}
 
 
-BENCHES = {"efficiency": efficiency, "power": output_power, "ripple": slope, "idle": idle, "offset": offset, "startup": startup}
+def clip(channel, tone):
+    """Recovery from clipping over one tone period: the output's per-period mean against twice the
+    input's, in range below 75 % of the clipped level, within 5 % of the full-scale output."""
+    start, stop = channel.record(tone)
+    bounds = channel.periods()
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    time = channel.time
+    output = clipping.period_means(time, channel["outp"] - channel["outn"], bounds)
+    expected = GAIN * clipping.period_means(time, channel["inp"] - channel["inn"], bounds)
+    plateau = float(np.abs(output).max())
+    worst, stretches = clipping.recovery(bounds[:-1], output, expected, 0.75 * plateau, 0.05 * FULL_SCALE_OUT)
+    inside = (time >= start) & (time <= stop)
+    integrator = max(float(channel["xdut.vop"][inside].max()), float(channel["xdut.von"][inside].max()))
+    return {"recovery_us": worst * 1e6, "stretches": stretches, "plateau_v": plateau, "vint_max_v": integrator,
+            **channel.sequence_figures()}
+
+
+BENCHES = {"efficiency": efficiency, "power": output_power, "ripple": slope, "idle": idle, "offset": offset, "startup": startup, "clipping": clip}
 
 
 def main(argv=None):
