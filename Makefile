@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl venv test bench signoff pending budget core model thd-long datasheet clean
+.PHONY: all ctrl venv test bench signoff pending budget core ota-layout model thd-long datasheet clean
 
 all: ctrl venv
 
@@ -52,8 +52,26 @@ signoff: ctrl
 pending:
 	@cat signoff/pending
 
+# integrator OTA layout, then its own sign-off on the extracted netlist
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+ota-layout: build/ota/ota.gds build/ota/ota.spice
+
+build/ota/ota.gds: scripts/ota_layout.tcl
+	rm -rf build/ota && mkdir -p build/ota
+	$(MAGIC) scripts/ota_layout.tcl > build/ota.log 2>&1 </dev/null
+	test -s $@
+
+# LVS compares the layout with the schematic less its estimated wire loads (ideal capacitors),
+# which the drawn wiring replaces.
+build/ota/ota.spice: spice/ota.spice build/ota/ota.gds
+	sed '/^[Cc]/d' spice/ota.spice > $@
+
+core: ota-layout $(STAMP)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ota.toml
+
 # not built yet, each listed in signoff/pending
-budget core model thd-long datasheet:
+budget model thd-long datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
