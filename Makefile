@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl venv test bench signoff pending budget core ota-layout model thd-long datasheet clean
+.PHONY: all ctrl venv test bench signoff pending budget core ota-layout ota-png model thd-long datasheet clean
 
 all: ctrl venv
 
@@ -69,6 +69,10 @@ build/ota/ota.spice: spice/ota.spice build/ota/ota.gds
 
 core: ota-layout $(STAMP)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ota.toml
+
+# picture of the layout for the documents
+ota-png: build/ota/ota.gds scripts/ota_png.py
+	klayout -zz -r scripts/ota_png.py
 
 # not built yet, each listed in signoff/pending
 budget model thd-long datasheet:

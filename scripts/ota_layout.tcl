@@ -1,13 +1,9 @@
-# Integrator OTA layout from the kit's device generators, written to build/ota
-#
-# Every device is a generator cell with gate contacts at both ends. Each row of devices sits
-# in its own guard ring, and the routing channel above a row holds one horizontal metal2
-# trunk per net of that row. Every terminal reaches its trunk by a straight metal3 stub
-# (metal4 for the capacitor top plates), and nets used in more than one channel are joined
-# by metal3 spines left of the rows.
+# Integrator OTA layout from the kit's device generators; everything it writes in build/ota is generated
 
 file mkdir build/ota
 cd build/ota
+
+# Coordinates are in um here and in Magic's internal 5 nm units on the way out.
 snap internal
 set units 200
 
@@ -65,10 +61,8 @@ proc place {cell x y} {
 }
 
 # Terminal points are collected as: net, x of the stub, y of its foot, layer of the stub.
-set pins {}
-
 proc pin {net x y {layer metal3}} {
-    global pins row_pins
+    global row_pins
     lappend row_pins [list $net $x $y $layer]
 }
 
@@ -95,7 +89,6 @@ proc mos {device w l strips gates x y} {
         }
     }
     set left [expr {$x - $nf * $pitch / 2.0}]
-    set right [expr {$x + $nf * $pitch / 2.0}]
     set span [expr {[llength $nets] * 0.8}]
     set first [expr {$x - ($span - 0.8) / 2.0}]
     foreach net $nets {
@@ -159,9 +152,6 @@ proc mos {device w l strips gates x y} {
         pin $net $stub($net) $level
         set level [expr {$level - 0.7}]
     }
-    return [list [expr {min($left - 0.3, $stub([lindex $nets 0]) - 0.4)}] \
-        [expr {max($right + 0.3, $stub([lindex $nets end]) + 0.4)}] \
-        [expr {$bottom_pad - 0.8}] [expr {$top_pad + 0.8}]]
 }
 
 # a plain device: drains on the even strips, sources on the odd ones
@@ -174,10 +164,10 @@ proc fet {device w l nf drain gate source x y} {
     for {set k 0} {$k < $nf} {incr k} {
         lappend gates $gate
     }
-    return [mos $device $w $l $strips $gates $x $y]
+    mos $device $w $l $strips $gates $x $y
 }
 
-# Rows of devices: each entry is a command that draws at (x, y) and returns its extent.
+# Row entries: {fet device w l nf drain gate source} or {array device w l strips gates}
 proc slot_width {entry} {
     lassign $entry kind device w l
     switch $kind {
@@ -198,11 +188,11 @@ proc draw_entry {entry x y} {
     switch $kind {
         fet {
             lassign [lrange $entry 4 end] nf drain gate source
-            return [fet $device $w $l $nf $drain $gate $source $x $y]
+            fet $device $w $l $nf $drain $gate $source $x $y
         }
         array {
             lassign [lrange $entry 4 end] strips gates
-            return [mos $device $w $l $strips $gates $x $y]
+            mos $device $w $l $strips $gates $x $y
         }
     }
 }
@@ -259,7 +249,8 @@ proc device_row {name well body entries gap} {
     lappend rows [list $name $row_pins]
 }
 
-# Routing channel above the last row: one metal2 trunk for each net, reached by the stubs.
+# Routing channel above the last row: one metal2 trunk for each net of the row, each reached by
+# straight vertical stubs. Stubs never cross another row, so they can't collide.
 set channels {}
 proc channel {} {
     global row_pins row_top channels
@@ -353,24 +344,27 @@ proc resistor_row {name resistors} {
 }
 
 # MIM capacitor row: top plate by a metal4 stub, bottom plate by a metal3 stub
-#   each capacitor: side, top plate net, bottom plate net
-proc capacitor_row {name size capacitors} {
+#   each capacitor: size, top plate net, bottom plate net
+proc capacitor_row {name capacitors} {
     global row_pins row_top rows
     set row_pins {}
-    set cell cap_mim_m3_1_$size
-    generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
-    set y [expr {$row_top + 1.0 + $size / 2.0 + 0.2}]
-    set x [expr {$size / 2.0 + 1.0}]
+    set largest 0
     foreach cap $capacitors {
-        lassign $cap top_net bottom_net
-        place $cell $x $y
-        set edge [expr {$y + $size / 2.0 + 0.2}]
-        pin $top_net [expr {$x - 2.0}] [expr {$y + $size / 2.0 - 1.0}] metal4
-        rect metal3 [expr {$x + $size / 2.0 - 0.4}] [expr {$edge - 0.5}] [expr {$x + $size / 2.0}] $edge
-        pin $bottom_net [expr {$x + $size / 2.0 - 0.2}] [expr {$edge - 0.5}]
-        set x [expr {$x + $size + 3.0}]
+        set largest [expr {max($largest, [lindex $cap 0])}]
     }
-    set row_top [expr {$y + $size / 2.0 + 0.8}]
+    set y [expr {$row_top + 1.0 + $largest / 2.0 + 0.2}]
+    set x 1.0
+    foreach cap $capacitors {
+        lassign $cap size top_net bottom_net
+        set cell cap_mim_m3_1_$size
+        generate $cell sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+        set x [expr {$x + $size / 2.0}]
+        place $cell $x $y
+        pin $top_net [expr {$x - 2.0}] [expr {$y + $size / 2.0 - 1.0}] metal4
+        pin $bottom_net [expr {$x + $size / 2.0 - 0.2}] [expr {$y + $size / 2.0 - 0.3}]
+        set x [expr {$x + $size / 2.0 + 3.0}]
+    }
+    set row_top [expr {$y + $largest / 2.0 + 0.8}]
     lappend rows [list $name $row_pins]
 }
 
@@ -477,6 +471,7 @@ resistor_row resistors_p {
     {sense outp cm_sense 20}
     {miller outp comp_pp 1}
     {miller outp comp_np 1}
+    {dummy agnd agnd 1}
 }
 channel
 resistor_row resistors_n {
@@ -484,15 +479,14 @@ resistor_row resistors_n {
     {sense outn cm_sense 20}
     {miller outn comp_pn 1}
     {miller outn comp_nn 1}
+    {dummy agnd agnd 1}
 }
 channel
 
 # Miller and sense capacitors, the n side mirrored above the p side
-capacitor_row miller_p 20 {{comp_pp gate_pp} {comp_np gate_np}}
+capacitor_row capacitors_p {{20 comp_pp gate_pp} {16 outp cm_sense} {20 comp_np gate_np}}
 channel
-capacitor_row sense_caps 16 {{outp cm_sense} {outn cm_sense}}
-channel
-capacitor_row miller_n 20 {{comp_pn gate_pn} {comp_nn gate_nn}}
+capacitor_row capacitors_n {{20 comp_pn gate_pn} {16 outn cm_sense} {20 comp_nn gate_nn}}
 channel
 
 # spines join the trunks of a net across channels, left of the rows

@@ -8,6 +8,10 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **A0 fell to 62.5 dB at ff and 85 C.** The LVT output PMOS needed only 0.32 V of Vsg, which pushed the cascode into triode. The output PMOS went to 40/1, the floating PMOS to 20/0.5, and the cascode reference was widened.
 - **Output common mode 30 mV low at ss, -20 C and 1.71 V.** Only 0.21 V was left between the output gates and the CMFB tail went into triode. The output NMOS is now LVT, the tail has its own low-Vdsat reference, and the CMFB pair runs in weak inversion.
 - **GBW of 8.5 MHz in the first cut.** Cc is now 0.8 pF with about 16 kohm in series, which gives 18 MHz and 76 degrees in the network.
+- **97 Magic and 19 KLayout metal1 spacing errors in the first layout.** The gate bar was 0.23 um high and the via1 landing on it 0.32 um, which left 0.13 um notches beside each finger's strap. The gate bar is now as high as the landing.
+- **Metal3 below the minimum area (met3.6) at the capacitor top-plate vias.** The via3 landing was 0.4 um square (0.16 um²). It is now 0.5 um square.
+- **LVS refused the schematic.** The estimated wire loads in spice/ota.spice are ideal capacitors, which can't be drawn. LVS now compares build/ota/ota.spice, which make writes from spice/ota.spice without them.
+- **ota_pm_extracted failed with "loopnet has no layout yet".** Listing the feedback network as a cell without a layout kept the row on the schematic. The network now reaches the bench through `[spice] include` in signoff/ota.toml, and only the OTA is a cell there.
 
 ## loopnet
 
