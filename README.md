@@ -105,6 +105,8 @@ make test                # the measurement tests alone
 
 While working, one bench at one corner runs with `make bench BENCH=efficiency CORNER=ss VBAT=2.7 TEMP=-20`, which prints the bench's figures and their source.
 
+`make core` draws the integrator OTA in Magic and signs it off in its own configuration, signoff/ota.toml, in about 10 s (doc/ota_layout.md).
+
 ## Simulation rate
 
 The channel benches run with ngspice's default integration and tolerances (trapezoidal rule, trtol = 7, chgtol = 1e-14, no bypass), and each deck's 10 ns print step caps the time step. The channel then costs about 710 Newton iterations for each microsecond of circuit time (three efficiency runs at tt, counted by ngspice's rusage outside CI), and 2.4 to 3.6 CPU seconds per microsecond with eight runs side by side on this 8-core machine in the CI run below: the ripple run at tt, -20 °C and 5.0 V took 803 s for its 335 µs, and at ff, -20 °C 1,211 s. The plan counted on 1.5, and the difference stands in signoff/pending (sim_rate). The set used before (Gear, bypass and chgtol = 1e-15) cost 2.5 times as many iterations, and CI took 106 minutes with it and the longer records of that time.
