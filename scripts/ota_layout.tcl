@@ -76,6 +76,7 @@ proc mos {device w l strips gates x y} {
     generate $cell $device [list w $w l $l nf $nf guard 0 topc 1 botc 1]
     place $cell $x $y
 
+    # finger pitch and gate contact offset, as the generator draws them
     set pitch [expr {$l + 0.29}]
     set poly_gap [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
     set top_pad [expr {$y + $w / 2.0 + $poly_gap}]
@@ -212,12 +213,11 @@ proc ring {cell well width height} {
     load ota
 }
 
-set rows {}
 set row_top 0.0
 
 # A row of devices centred on one line, in a ring tied to its body net.
 proc device_row {name well body entries gap} {
-    global row_pins row_top rows
+    global row_pins row_top
     set row_pins {}
     set half 0.0
     foreach entry $entries {
@@ -246,7 +246,6 @@ proc device_row {name well body entries gap} {
     via2_at [expr {$ring_left + 0.6}] $ring_top
     pin $body [expr {$ring_left + 0.6}] $ring_top
     set row_top [expr {$ring_top + 0.6}]
-    lappend rows [list $name $row_pins]
 }
 
 # Routing channel above the last row: one metal2 trunk for each net of the row, each reached by
@@ -292,7 +291,7 @@ proc channel {} {
 # resistor row: straight 50 um segments, series runs joined by metal1 at alternate ends
 #   each resistor: name, first net, last net, segments
 proc resistor_row {name resistors} {
-    global row_pins row_top rows
+    global row_pins row_top
     set row_pins {}
     set length 50
     set pitch 2.0
@@ -340,13 +339,12 @@ proc resistor_row {name resistors} {
     via2_at 0.6 $ring_top
     pin agnd 0.6 $ring_top
     set row_top [expr {$ring_top + 0.6}]
-    lappend rows [list $name $row_pins]
 }
 
 # MIM capacitor row: top plate by a metal4 stub, bottom plate by a metal3 stub
 #   each capacitor: size, top plate net, bottom plate net
 proc capacitor_row {name capacitors} {
-    global row_pins row_top rows
+    global row_pins row_top
     set row_pins {}
     set largest 0
     foreach cap $capacitors {
@@ -365,7 +363,6 @@ proc capacitor_row {name capacitors} {
         set x [expr {$x + $size / 2.0 + 3.0}]
     }
     set row_top [expr {$y + $largest / 2.0 + 0.8}]
-    lappend rows [list $name $row_pins]
 }
 
 load ota
