@@ -59,11 +59,11 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner; every block is a schematic until it is drawn
-bench: ctrl sim
+bench: ctrl ota-layout sim
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
-	@echo "source: schematic (transistor netlists of every block, no drawn layout yet)"
+	@echo "source: extracted layout of ota (capacitance only), schematics of bias, trigen, loopnet, cmp, predrv and hbridge, and ctrl from the kit's extracted cells"
 
-signoff: ctrl sim
+signoff: ctrl ota-layout sim
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 pending:
@@ -72,20 +72,15 @@ pending:
 # integrator OTA layout, then its own sign-off on the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-ota-layout: build/ota/ota.gds build/ota/ota.spice
+ota-layout: build/ota/ota.gds
 
 build/ota/ota.gds: scripts/ota_layout.tcl
 	rm -rf build/ota && mkdir -p build/ota
 	$(MAGIC) scripts/ota_layout.tcl > build/ota.log 2>&1 </dev/null
 	test -s $@
 
-# LVS compares the layout with the schematic less its estimated wire loads (ideal capacitors),
-# which the drawn wiring replaces.
-build/ota/ota.spice: spice/ota.spice build/ota/ota.gds
-	sed '/^[Cc]/d' spice/ota.spice > $@
-
-core: ota-layout $(STAMP)
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ota.toml
+core: ota-layout sim $(STAMP)
+	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ota.toml
 
 # picture of the layout for the documents
 ota-png: build/ota/ota.gds scripts/ota_png.py

@@ -76,12 +76,5 @@ XMcmref cm_dump vcm cm_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=
 XMcmctrl cm_ctrl cm_ctrl agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors 1:1 into sinks
 XMcmdump cm_dump cm_dump agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances pair drains
 
-* wire loads
-Cwoutp outp agnd 20f $ wire
-Cwoutn outn agnd 20f $ wire
-Cwgatepp gate_pp agnd 5f $ wire
-Cwgatepn gate_pn agnd 5f $ wire
-Cwgatenp gate_np agnd 5f $ wire
-Cwgatenn gate_nn agnd 5f $ wire
 
 .ends ota

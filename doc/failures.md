@@ -134,3 +134,24 @@ The benches now run with ngspice's defaults and the 10 ns ceiling: about 710 ite
 Two clean-clone runs of `.ci/run` (commits 7f9de6e and 0676ce2, which differ only in tests and documents) gave different returns to mute: the efficiency runs returned 3, 1 and 1 times at tt, ss and ff in the first and 0, 2 and 1 in the second, the ripple run at tt, -20 °C 0 and then 2 times, and the switching row read bad periods in three runs and then in four. Magic writes each extracted cell's capacitors in a different order on each run, so ngspice solved the same circuit with its elements in another order, and the flop flipped elsewhere. That the same circuit flips at different places with its elements reordered is one more sign that the returns are numerical. scripts/netlist_spice.py now sorts each cell's capacitors by their nodes and value and numbers them again, so one layout gives one netlist and CI the same figures on each run.
 
 The first run with the sorted capacitors (commit 3d66bb3, 35 minutes) returned to mute 4, 5 and 2 times in the efficiency runs (tt, ss, ff), never in the power runs, and 0 to 5 times in the ripple runs, and its ripple run at tt, -20 °C handed over at 40.6 us, during mute, with no return after.
+
+### The simulator build
+
+The ngspice that this machine puts on PATH (ngspice 45 in /usr/local/bin) lists `--enable-predictor` among its compilation options (`version -f`). In ngspice's public source, such a build starts each time point's Newton iteration from a predicted solution in place of each MOSFET's own extrapolation of its last two points, and after a rejected time point the MOSFETs take their first voltages from the node vector that the failed solve left. Debian's ngspice package (44.2) is built without it. The same decks, run by the two builds on the ripple deck at tt, 5.0 V and -20 °C (hand-over at 47.5 us, each run from t = 0, four to eight runs side by side):
+
+| Build | Method | Step ceiling | Run (us) | Iterations per us | mute_returns after hand-over |
+|---|---|---|---|---|---|
+| 45, predictor | trapezoidal | 50 ns | 150 | 624 | 5 in 102 us |
+| 44.2 | trapezoidal | 50 ns | 150 | 498 | 1 in 102 us |
+| 45, predictor | trapezoidal | 10 ns | 150 | 712 | 1, and hand-over during mute at 34.4 us |
+| 44.2 | trapezoidal | 10 ns | 150 | 680 | 0, but hand-over during mute at 46.9 us |
+| 45, predictor | Gear | 50 ns | 150 | 876 | 4 in 102 us |
+| 44.2 | Gear | 50 ns | 150 | 773 | 0 in 102 us |
+| 44.2 | Gear | 10 ns | 150 | 1,087 | 0 in 102 us |
+| 44.2 | trapezoidal, trtol = 1 | 50 ns | stopped at 104.5 (time step too small) | 2,536 | 0 in 57 us |
+
+The efficiency deck at tt (3.6 V, 335 us, trapezoidal, 10 ns ceiling) returned once on the predictor build and never on 44.2, with the same figures otherwise (88.52 and 88.56 % efficiency, 6.068 dB gain, 0.13 and 0.12 % THD).
+
+The one return of 44.2 with the trapezoidal rule was of another kind: in a single 42 ns step clk_ok fell with sel and go, although clk_ok comes from detectors that move on nanoamperes into femtofarads and need microseconds to fall. The early hand-over of 44.2 with the 10 ns ceiling was the master latch of sel flipping while its clock held it opaque, in the step where both comparators switched. Both are solver states that the circuit cannot reach, and neither came back with Gear. Gear damps the point-to-point ringing that the trapezoidal rule can leave on stiff nodes of tiny capacitance, which would explain it, but that path is not shown.
+
+The benches therefore run on Debian's build with Gear and a 50 ns step ceiling. `make sim` links /usr/bin/ngspice into build/sim after checking that its build has no predictor, and CI and `make bench` put that folder first on PATH. On that set-up, with the OTA still a schematic, the ripple run at tt, -20 °C (335 us) read no return and no bad period, 0.416 slope ratio, the power run at ss 35.3 mW and 0.105 % THD with no return, and the efficiency run at ff 87.3 % and 6.016 dB with no return. The clean-clone CI run that the README cites is the full check over every run.
