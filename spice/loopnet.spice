@@ -50,6 +50,17 @@ XRholdp hold_p vin agnd sky130_fd_pr__res_high_po w=1 l=1575 $ 500 kohm across t
 XMgatenn von hold hold_n agnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron small next to 500 kohm
 XMgatepn von hold_b hold_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron small next to 500 kohm
 XRholdn hold_n vip agnd sky130_fd_pr__res_high_po w=1 l=1575 $ 500 kohm across the integrator during mute
+* integrator clamps
+* Past full scale the bridges clip and the integrators would wind up to the rails, which held the
+* output clipped for two carrier periods after the tone came back into range and then rang. Each
+* output is held just outside the triangle (0.55 to 1.25 V): a pmos from VREF conducts above about
+* VREF + |Vtp|, an nmos from VREF below about VREF - Vtn. Each must sink or source the OTA's whole
+* output current, about 1 mA, when it clamps.
+XMclhp agnd vref vop vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=113 ps=136 $ 1 mA at 0.3 V overdrive, nA below 1.3 V
+XMclhn agnd vref von vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=113 ps=136 $ 1 mA at 0.3 V overdrive, nA below 1.3 V
+XMcllp vdda vref vop agnd sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46 ps=69 $ 1 mA at 0.3 V overdrive, nA above 0.5 V
+XMclln vdda vref von agnd sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46 ps=69 $ 1 mA at 0.3 V overdrive, nA above 0.5 V
+
 * wire loads
 Cwvip vip agnd 20f $ wire
 Cwvin vin agnd 20f $ wire
