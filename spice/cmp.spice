@@ -29,22 +29,17 @@ xmnd nd nd agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=
 xmnx x nd agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ copy of xmnd
 xmc x ap1 agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ copy of xlc
 xmd pd ap2 agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ copy of xld
-xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ folds xld current to x
-xmpx x pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ copy of xmpd
+xmpd pd pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ folds xld current to x; W/L of 0.5 drops pd to about ap, so xmd copies at the Vds of xld
+xmpx x pd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ copy of xmpd, its Vsg close to vdda - x
 
-* shorted inverter load, three-high copies of xv1 so x rests at its trip point
-xsn1 x x sn1 agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ stacked to cut the standing current
-xsn2 sn1 x sn2 agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ stacked to cut the standing current
-xsn3 sn2 x agnd agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ stacked to cut the standing current
-xsp1 x x sp1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ stacked to cut the standing current
-xsp2 sp1 x sp2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ stacked to cut the standing current
-xsp3 sp2 x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ stacked to cut the standing current
+* transimpedance gain stage: xv1 with Rf across it rests at its own trip point
+xv1n y x agnd agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ long unit, a few uA at its trip point
+xv1p y x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long unit, a few uA at its trip point
+xrf x y agnd sky130_fd_pr__res_high_po w=0.35 l=400 $ about 390 kohm, 30 V/V from the input pair to y at a lag of about 2 ns
 
 * gain and output
-xv1n y x agnd agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ same unit as the load, so trip points track
-xv1p y x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ same unit as the load
-xv2n yb y agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2 $ minimum
-xv2p yb y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+xv2n yb y agnd agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ same unit as xv1, so it trips where y rests
+xv2p yb y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ same unit as xv1
 xv3n out yb agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ drives 20 fF in about 0.2 ns
 xv3p out yb vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=6.16 ps=6.16 $ drives 20 fF in about 0.2 ns
 
