@@ -54,15 +54,22 @@ yet, and the part stands in ``signoff/pending``.
        mode and corner, outside the first range of 0.95 to 1.55 V.
      - medium
      - OTA input common-mode range of 0.90 to 1.60 V at VDDA = 1.71 V at both temperature ends.
-     - Pending: an OTA common-mode sweep row. The ``power`` and ``ripple`` benches run at every
-       corner.
+     - Row ``ota_cm_range``: ``benches/ota_cm.sp`` sweeps the OTA's input common mode in its
+       network from 0.85 to 1.65 V at VDDA = 1.71 V, -20 and 85 C, at tt, ss and ff, and prints the
+       worst deviation of the 10 kHz gain from its value at 1.25 V over 0.90 to 1.60 V (at most
+       1 dB). ``signoff sim`` on the schematic read 0.31 to 0.33 dB (0.39 to 0.53 dB at 1 Hz). The
+       ``power`` and ``ripple`` benches run at every corner.
    * - R6
      - The triangle amplitude does not cancel and reached 0.36 to 1.44 V at ff and -20 C, outside
        the comparator's and the OTA's ranges.
      - medium
-     - Nominal Vtp of 0.7 V, comparator input range of 0.35 to 1.45 V, delay specified at
-       0.28 V/us at ss.
-     - ``benches/trigen.sp`` and ``benches/cmp_delay.sp``, run by hand at tt, ss and ff.
+     - Nominal Vtp of 0.7 V, comparator input range of 0.35 to 1.45 V, delay of at most 15 ns at
+       0.28 V/us. The comparator's gain inverter has a feedback resistor, so it rests at its own
+       trip point, which is also that of the identical inverter after it, and no systematic
+       offset adds to the delay.
+     - Row ``cmp_delay``: ``benches/cmp_delay.sp`` ramps the input difference at 0.28 V/us through
+       1 kohm on each side at 0.35 to 1.45 V common mode, at tt, ss and ff with VDDA = 1.71 V
+       (``signoff sim`` on the schematic: 10.7, 13.2 and 10.2 ns). ``benches/trigen.sp`` by hand.
    * - R7
      - The triangle level servo has no DC operating point with tri_clk static, so an AC bench
        measures the V-to-I amplifier alone.

@@ -18,6 +18,9 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Output inverted.** There were three inverters after the gain node. The input pair gates were swapped.
 - **Offset of 5 to 9 mV.** The L = 0.5 um summing mirrors ran at different Vds. They are now L = 1 um.
 - **Mean delay of about 16 ns at tt.** The long-channel gain inverter slewed its output from a rail. It is now an L = 1 um inverter loaded by a three-high stack of the same unit, so that the two trip points track.
+- **Delay of 16.5 ns at tt and 17.95 ns at ss at 0.28 V/us.** The three-high stack at x rested 9 mV below the trip point of the single gain inverter (body effect in the stack), and that inverter's output then rested 0.3 to 0.5 V away from the trip point of the short inverter after it. Together they made 1 to 2.4 mV of systematic offset, which at 0.28 V/us delays one edge by up to 8 ns. The stack's gates and the gain inverter's Miller capacitance also gave x a lag of about 5 ns. The gain inverter now has a 390 kohm res_high_po from its output back to x, so x and y rest at its own trip point, and the inverter after it is the same unit, so it trips where y rests. A run of `signoff sim` on the schematic reads 10.7, 13.2 and 10.2 ns at tt, ss and ff with VDDA at 1.71 V over 0.35 to 1.45 V common mode.
+- **Offset of 1.5 mV at 0.35 V common mode** after that change. In the pmos pair's fold, xmd copied xld with 0.15 V more drain voltage and xmpx copied xmpd with 0.13 V more, and both errors added current. xmpd and xmpx are now W/L = 0.5 (w = 1, l = 2), so pd sits close to ap and the Vsg of xmpx close to vdda - x.
+- **Offset sigma above 3 mV (open).** Thirty mismatch samples at tt, run by hand with the kit's mismatch models (seeds 1 to 30, DC trip point, schematic), read 6.1, 4.0 and 4.7 mV at 0.35, 0.9 and 1.45 V common mode, against 8.0, 4.9 and 5.7 mV for the circuit before the delay repair. The 1 um by 1 um nmos fold mirrors and the 2 um by 1 um pmos mirrors dominate, since each signal crosses two of them. Larger mirrors slow the fold poles by about the ratio of their areas and would take the delay at ss past 15 ns, so the fold itself needs fewer mirrors.
 
 ## trigen
 
