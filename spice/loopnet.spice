@@ -51,15 +51,20 @@ XMgatenn von hold hold_n agnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMgatepn von hold_b hold_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron small next to 500 kohm
 XRholdn hold_n vip agnd sky130_fd_pr__res_high_po w=1 l=1575 $ 500 kohm across the integrator during mute
 * integrator clamps
-* Past full scale the bridges clip and the integrators would wind up to the rails, which held the
-* output clipped for two carrier periods after the tone came back into range and then rang. Each
-* output is held just outside the triangle (0.55 to 1.25 V): a pmos from VREF conducts above about
-* VREF + |Vtp|, an nmos from VREF below about VREF - Vtn. Each must sink or source the OTA's whole
-* output current, about 1 mA, when it clamps.
-XMclhp agnd vref vop vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=113 ps=136 $ 1 mA at 0.3 V overdrive, nA below 1.3 V
-XMclhn agnd vref von vdda sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=113 ps=136 $ 1 mA at 0.3 V overdrive, nA below 1.3 V
-XMcllp vdda vref vop agnd sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46 ps=69 $ 1 mA at 0.3 V overdrive, nA above 0.5 V
-XMclln vdda vref von agnd sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46 ps=69 $ 1 mA at 0.3 V overdrive, nA above 0.5 V
+* Past full scale the bridges clip and the integrators wound up to the rails, which held the output
+* clipped for two carrier periods after the tone came back into range and then rang. A clamp from
+* each output into the summing node it integrates stops the winding: it conducts once the output
+* leaves the triangle (0.55 to 1.25 V) by a threshold measured from VREF, and the OTA then needs to
+* supply only the input current, a few uA. The diode in series blocks the path while the summing node
+* sits above the output, which it does at high battery (input common mode up to 1.6 V).
+XMchp clamp_hp vref vop vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on above VREF + |Vtp|, 1.4 to 1.5 V
+XMdhp clamp_hp clamp_hp vin agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blocks the path while vin is above vop
+XMclp clamp_lp vref vop agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on below VREF - Vtn, 0.35 to 0.45 V
+XMdlp clamp_lp clamp_lp vin vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ blocks the path while vin is below vop
+XMchn clamp_hn vref von vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on above VREF + |Vtp|, 1.4 to 1.5 V
+XMdhn clamp_hn clamp_hn vip agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blocks the path while vip is above von
+XMcln clamp_ln vref von agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on below VREF - Vtn, 0.35 to 0.45 V
+XMdln clamp_ln clamp_ln vip vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ blocks the path while vip is below von
 
 * wire loads
 Cwvip vip agnd 20f $ wire
