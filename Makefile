@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl sim venv test bench signoff pending budget core ota-layout ota-png model thd-long datasheet clean
+.PHONY: all ctrl sim venv test bench signoff pending crossings budget core ota-layout ota-png model thd-long datasheet clean
 
 all: ctrl sim venv
 
@@ -68,6 +68,10 @@ signoff: ctrl ota-layout sim
 
 pending:
 	@cat signoff/pending
+
+# block benches at the crossings that the locked corners miss, outside CI; writes doc/crossings.md
+crossings: ctrl ota-layout sim $(STAMP)
+	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m torrentmeas.crossings
 
 # integrator OTA layout, then its own sign-off on the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
