@@ -21,11 +21,18 @@ def test_parse_reads_figures_conditions_and_verdicts():
     assert verdicts == {"dead_time_rise": True, "dead_time_fall": False}
 
 
-@pytest.mark.parametrize("text", ["", "Not a sign-off.\n", PRINTED.replace("ron_ohm=2.9198", "ron_ohm=nan?"),
+@pytest.mark.parametrize("text", ["", "Not a sign-off.\n", "SIGNOFF ERROR: the deck of bench bridge never uses {vbat}\n",
                                   PRINTED.replace("overlap_ns=0", "overlap_ns"), PRINTED + PRINTED.splitlines()[0] + "\n"])
 def test_parse_fails_on_missing_garbled_or_doubled_figures(text):
     with pytest.raises(RunError):
         parse_run(text, "bridge")
+
+
+def test_battery_is_dropped_only_for_a_deck_without_one():
+    arguments = ["--corner", "ss", "--at", "temp=-20", "--at", "vbat=5.0"]
+    assert crossings.arguments_for(arguments, "Vbat_drive vbat_drive 0 {vbat}\n") == arguments
+    assert crossings.arguments_for(arguments, "Vmid mid 0 {0.5*VBAT}\n") == arguments
+    assert crossings.arguments_for(arguments, "vdd vdda 0 {vdd}\n* no vbat here\n") == ["--corner", "ss", "--at", "temp=-20"]
 
 
 def one_bench(monkeypatch, runs):
@@ -49,10 +56,12 @@ def test_table_marks_only_the_missed_row(monkeypatch):
 
 
 def test_table_fails_a_missing_run_figure_or_verdict(monkeypatch):
-    where, figures, verdicts = parse_run(PRINTED, "bridge")
+    where, figures, verdicts = parse_run(PRINTED.replace("dead_fall_ns=0.9", "dead_fall_ns=0.9..1.2"), "bridge")
     unjudged = {"where": where, "figures": figures, "verdicts": {"dead_time_fall": False}}
     results = one_bench(monkeypatch, {"ss_hot": "signoff sim exited with 2", "ff_cold": unjudged})
     text, misses, failures = crossings.table(results, ROWS)
     assert "no figure" in text
     assert any("ss_hot" in failure for failure in failures)
+    assert any("no figure dead_fall_ns" in failure for failure in failures)
+    assert len(failures) == len(set(failures))
     assert any("dead_time_rise was not judged" in failure for failure in failures)

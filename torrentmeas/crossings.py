@@ -44,6 +44,7 @@ def parse_run(text, bench):
     if len(figure_lines) != 1:
         raise RunError(f"{bench}: expected one line of figures, found {len(figure_lines)}")
     where, _, listing = figure_lines[0][len(bench) + 1:].partition(": ")
+    # a vector that a deck prints comes as a range (mk=0.90..0.97), which only fails where it is tabulated
     figures = {}
     for item in listing.split(", "):
         name, equals, value = item.partition("=")
@@ -52,7 +53,7 @@ def parse_run(text, bench):
         try:
             figures[name.strip()] = float(value)
         except ValueError:
-            raise RunError(f"{bench}: figure {name.strip()} is not a number ('{value}')") from None
+            figures[name.strip()] = value.strip()
 
     verdicts = {}
     for match in re.finditer(r"^row (\w+), ([^:]+): (\S+)", text, re.MULTILINE):
@@ -60,9 +61,9 @@ def parse_run(text, bench):
     return where.strip(), figures, verdicts
 
 
-def rows_by_figure(config):
-    """Every [[spec]] row of a configuration and the files it includes, keyed by its figure."""
-    rows = {}
+def configuration(config):
+    """Every [[spec]] row, keyed by its figure, and every bench's deck, of a configuration and the files it includes."""
+    rows, decks = {}, {}
     path = Path(config)
     seen = set()
     while path is not None and path not in seen:
@@ -71,8 +72,24 @@ def rows_by_figure(config):
             data = tomllib.load(handle)
         for row in data.get("spec", []):
             rows.setdefault(row["figure"], []).append(row)
+        for bench in data.get("bench", []):
+            if "deck" in bench:
+                decks[bench["name"]] = Path(bench["deck"])
         path = Path(data["include"]) if "include" in data else None
-    return rows
+    return rows, decks
+
+
+def arguments_for(arguments, deck_text):
+    """signoff refuses to set a parameter that the deck never uses, so a battery named by the crossing
+    is dropped for a deck that has no battery."""
+    if re.search(r"[{'][^}'\n]*\bvbat\b", deck_text, re.IGNORECASE):
+        return list(arguments)
+    kept = []
+    for index, argument in enumerate(arguments):
+        if argument.startswith("vbat=") or (argument == "--at" and index + 1 < len(arguments) and arguments[index + 1].startswith("vbat=")):
+            continue
+        kept.append(argument)
+    return kept
 
 
 def limit_text(row):
@@ -124,7 +141,7 @@ def table(results, rows):
                     if run is not None:
                         failures.append(f"{bench} at {crossing}: {run}")
                     continue
-                if figure not in run["figures"]:
+                if not isinstance(run["figures"].get(figure), float):
                     cells.append("no figure")
                     failures.append(f"{bench} at {crossing}: no figure {figure}")
                     continue
@@ -141,7 +158,7 @@ def table(results, rows):
                 cells.append(number(value) + (" ✗" if missed else ""))
             limit = "; ".join(limit_text(row) for row in judged) or "no row"
             lines.append(f"| {block} | {key} | {limit} | " + " | ".join(cells) + " |")
-    return "\n".join(lines), misses, failures
+    return "\n".join(lines), misses, list(dict.fromkeys(failures))
 
 
 def document(results, rows, revision, command):
@@ -170,8 +187,9 @@ def document(results, rows, revision, command):
             "",
             figures_table,
             "",
-            "A bench whose rows fix a condition runs at it, unless the crossing names that condition itself. The conditions "
-            "of each run, as `signoff sim` printed them, and the netlists it simulated:",
+            "A bench whose rows fix a condition runs at it, unless the crossing names that condition itself, and a deck "
+            "with no battery runs without the crossing's VBAT. The conditions of each run, as `signoff sim` printed them "
+            "after the corner's name, and the netlists it simulated:",
             "",
             "| Bench | Netlist | " + " | ".join(str(index + 1) for index in range(len(names))) + " |",
             "|---|---|" + "---|" * len(names)]
@@ -211,7 +229,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = Path(args.out)
-    jobs = [(bench, crossing, arguments) for bench, _, _ in BENCHES for crossing, arguments, _ in CROSSINGS]
+    rows, decks = configuration(CONFIG)
+    jobs = [(bench, crossing, arguments_for(arguments, decks[bench].read_text()))
+            for bench, _, _ in BENCHES for crossing, arguments, _ in CROSSINGS]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         finished = list(pool.map(lambda job: (job, run_one(*job, out)), jobs))
 
@@ -227,7 +247,7 @@ def main(argv=None):
             results[(bench, crossing)] = str(error)
         print(f"{bench} at {crossing}: {'done' if isinstance(results[(bench, crossing)], dict) else results[(bench, crossing)]}")
 
-    text, failures = document(results, rows_by_figure(CONFIG), commit(), "make crossings")
+    text, failures = document(results, rows, commit(), "make crossings")
     Path(args.doc).write_text(text)
     print(f"wrote {args.doc}")
     for failure in failures:
