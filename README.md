@@ -105,6 +105,8 @@ make test                # the measurement tests alone
 
 While working, one bench at one corner runs with `make bench BENCH=efficiency CORNER=ss VBAT=2.7 TEMP=-20`, which prints the bench's figures and their source.
 
+`make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges that the locked corners do not visit, and writes doc/crossings.md.
+
 `make core` draws the integrator OTA in Magic and signs it off in its own configuration, signoff/ota.toml, in about 10 s (doc/ota_layout.md).
 
 ## Simulation rate

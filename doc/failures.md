@@ -34,6 +34,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 - **Dead time of only 0.64 and 0.44 ns.** The gate-sense inverters tripped about 0.3 V early and the delay chain was short. The sense inverters are skewed harder and two long-channel inverters were added to each path.
 - **Both outputs rose to 0.97 V during a fast battery ramp at ff.** At VBAT of about 0.85 V the long sensor load was below threshold, so the sensor node lagged VBAT, read VDDA as good, and the unset level shifter turned the high side on. A 200 fF MIM capacitor from the sensor node to vbat now holds the node at VBAT during the ramp.
+- **Falling-edge dead time of 1.33 ns at ss, -20 °C and VBAT 5.0 V** (doc/crossings.md, crossing 1), under the 1.5 ns floor of the dead_time_fall row, which is set at 3.6 V. The rising edge read 1.55 ns and there was no overlap. It is the battery, not the process: hand runs of `signoff sim scripts/crossings.toml bridge --at vbat=5.0` at commit 73e88cd read 1.35 and 1.56 ns at tt, and 1.09 and 1.30 ns at ff, -20 °C. We think the cause is that the gate-sense inverters and the long-channel delay inverters all run from VBAT, so at 5.0 V they switch faster on more overdrive, and the last stages slew the bridge gates faster (1.7 ns gate edges at 5.0 V against 2.3 ns at 3.6 V). No row holds the dead time at 5.0 V, so CI never sees it. Not mended yet. A delay that does not scale with VBAT (a current-starved delay stage biased from VDDA, for example) would hold the floor, and a dead-time row at 5.0 V would keep it.
 
 ## Benches and measurement
 
