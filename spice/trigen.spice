@@ -35,8 +35,9 @@ xi2p clk_d clk_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=68.4 l=68.4 $ 9.6 pF, with the loads 0.7 V peak to peak
 
 * level servo filter
-xrlp tri lp agnd sky130_fd_pr__res_high_po w=0.35 l=820 $ 800 kohm
-xclp lp agnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 50 kHz pole, 8x ripple rejection
+* The resistor's current comes out of the ramp current, so it is made large and the capacitor small.
+xrlp tri lp agnd sky130_fd_pr__res_high_po w=0.35 l=13120 $ 12.8 Mohm, 0.5 % of the ramp current at a vertex
+xclp lp agnd sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 $ 0.25 pF, pole under 50 kHz with the resistor's own capacitance
 
 * level servo transconductor
 xns1 sd1 iref agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=2 ps=2 $ about 0.5 uA tail
