@@ -19,60 +19,28 @@ xcmpp vddc 0 vref tri cmp_p icmp_p cmp
 xcmpn vddc 0 vref tri cmp_n icmp_n cmp
 cok clk_ok 0 5f
 
-* 1 pC step at the start of a rising ramp
-iinj 0 tri pulse(0 1u 40.5u 1n 1n 0.998u 1)
+* 1 pC step at the start of a rising ramp after 250 us of start-up, read by vinj
+iinj 0 inj pulse(0 1u 250.5u 1n 1n 0.998u 1)
+vinj inj tri 0
 
-.ic v(tri)=0.9 v(xtri.lp)=0.9
+* tri starts at the foot of its first rising ramp, so the triangle starts near its settled level
+.ic v(tri)=0.83 v(xtri.lp)=0.9
 
 .control
-* V-to-I loop: xbias forces x onto its vref pin with unity feedback, so the
-* closed-loop response H = v(x)/v(vref) gives the loop gain as L = H/(1-H).
+set filetype=binary
+
+* V-to-I loop: xbias forces x onto its vref pin with unity feedback, so the closed-loop response
+* v(x)/v(vref) gives the loop gain
 ac dec 20 100 1g
-let h = v(xbias.x)/v(vref)
-let lg = h/(1-h)
-let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fu when lgdb=0
-meas ac phu find lgph at=fu
-let vi_pm_deg = 180 + phu
+write trigen_loop.raw v(xbias.x) v(vref)
 
-* Level servo: a 1 pC step into tri is a disturbance at the loop output, so the
-* per-period mean of tri undershoots its final value by the overshoot of the
-* closed loop. With zeta = -ln(os)/sqrt(pi^2+ln(os)^2) the second-order relation
-* is pm = atan(2 zeta/sqrt(sqrt(1+4 zeta^4)-2 zeta^2)). An undershoot below
-* 0.1 % is read as 0.1 %, where the per-period mean stops resolving it.
-save v(tri)
-tran 2n 120.5u 0 5n
-let period = 2.5u
-let n = 32
-let k = 0
-let means = vector(32)
-while k < n
-  let ta = 40.5u + k*period
-  let tb = ta + period
-  meas tran mk avg v(tri) from=$&ta to=$&tb
-  let means[k] = mk
-  let k = k + 1
-end
-let final = (means[28] + means[29] + means[30] + means[31])/4
-let dev = means - final
-let step = vecmax(dev)
-let os = -vecmin(dev)/step
-if os < 1e-3
-  let os = 1e-3
-end
-let zeta = -ln(os)/sqrt(pi^2 + ln(os)^2)
-let servo_pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-let servo_os_pct = 100*os
-let vi_pm_deg = ac1.vi_pm_deg
-let pm_deg = vi_pm_deg
-if servo_pm_deg < pm_deg
-  let pm_deg = servo_pm_deg
-end
-
-echo "vi_pm_deg = $&vi_pm_deg"
-echo "servo_pm_deg = $&servo_pm_deg"
-echo "servo_overshoot_pct = $&servo_os_pct"
-echo "pm_deg = $&pm_deg"
+* Level servo: 340 us after the step, which the slowest servo worth passing rings out well within.
+* torrentmeas.bench takes the margin from the overshoot of the per-period mean of tri, and prints
+* none unless that mean has settled: its last 16 periods within 1 % of the step's peak deviation
+* of their final value, and that final value within 1 % of the level before the step.
+set appendwrite
+save v(tri) v(tri_clk) i(vinj)
+tran 2n 590.5u 0 5n
+write trigen_loop.raw v(tri) v(tri_clk) i(vinj)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Figures of the whole-channel benches, from the raw file that each deck writes.
+"""Figures of the whole-channel benches and the triangle loop bench, from the raw file that each deck writes.
 
 Run as: python3 -m torrentmeas.bench BENCH [--raw FILE] [options]; it prints 'name = number' lines."""
 
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import power, raw, ripple, spectrum, waveform
+from . import power, raw, ripple, servo, spectrum, waveform
 from .waveform import MeasureError
 
 LOAD_OHMS = 32.0
@@ -168,20 +168,41 @@ def startup(channel, tone):
 BENCHES = {"efficiency": efficiency, "power": output_power, "ripple": slope, "idle": idle, "offset": offset, "startup": startup}
 
 
+def trigen_loop(path, vdda):
+    """Least phase margin of the reference V-to-I loop (AC plot) and the level servo (transient plot)."""
+    response = raw.read_plot(path, "ac")
+    vi_pm, crossover = servo.loop_margin(vector(response, "frequency"), vector(response, "xbias.x") / vector(response, "vref"))
+    plot = raw.read_plot(path, "transient")
+    time = plot["time"]
+    start, charge = servo.charge_step(time, vector(plot, "vinj#branch"))
+    bounds = waveform.edges(time, vector(plot, "tri_clk"), 0.3 * vdda, 0.7 * vdda)[0]
+    figures = {"vi_pm_deg": vi_pm, "vi_crossover_khz": crossover * 1e-3, "step_pc": charge * 1e12,
+               **servo.servo_margin(time, vector(plot, "tri"), bounds, start)}
+    figures["pm_deg"] = min(vi_pm, figures["servo_pm_deg"])
+    return figures
+
+
+BLOCK_BENCHES = {"trigen_loop": trigen_loop}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="torrentmeas.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--raw", help="raw file (default: channel.raw in $SIGNOFF_DIR)")
+    parser.add_argument("bench", choices=sorted([*BENCHES, *BLOCK_BENCHES]))
+    parser.add_argument("--raw", help="raw file (default: channel.raw, or BENCH.raw for a block bench, in $SIGNOFF_DIR)")
     parser.add_argument("--tone", type=float, default=4e3)
     arguments = parser.parse_args(argv)
-    path = Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", "."), "channel.raw"))
+    block = arguments.bench in BLOCK_BENCHES
+    path = Path(arguments.raw or Path(os.environ.get("SIGNOFF_DIR", "."), f"{arguments.bench}.raw" if block else "channel.raw"))
     try:
         vdda, vbat = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VBAT"))
     except (KeyError, ValueError):
         print("Error: SIGNOFF_VDD and SIGNOFF_VBAT must give the corner's supplies", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[arguments.bench](Channel(path, vdda, vbat), arguments.tone)
+        if block:
+            figures = BLOCK_BENCHES[arguments.bench](path, vdda)
+        else:
+            figures = BENCHES[arguments.bench](Channel(path, vdda, vbat), arguments.tone)
     except (MeasureError, raw.RawError) as error:
         print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
         return 1
