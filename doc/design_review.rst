@@ -61,15 +61,20 @@ yet, and the part stands in ``signoff/pending``.
        the comparator's and the OTA's ranges.
      - medium
      - Nominal Vtp of 0.7 V, comparator input range of 0.35 to 1.45 V, delay specified at
-       0.28 V/us at ss.
-     - ``benches/trigen.sp`` and ``benches/cmp_delay.sp``, run by hand at tt, ss and ff.
+       0.28 V/us at ss. The servo filter no longer loads tri (12.8 Mohm and 0.25 pF in place of
+       800 kohm and 4 pF), which bent each ramp by 10 % toward its far end.
+     - ``trigen`` bench at every corner at -20 and 85 C: rows ``triangle_amplitude`` (0.54 to
+       0.96 V), ``triangle_slope_match`` and ``triangle_slope_range`` (2 % each, the latter on held
+       ramps to 1.4 V and 0.4 V). Amplitude (0.523 V at ss, 85 C) and slope range (4.1 % at ss,
+       85 C) are pending. ``benches/cmp_delay.sp`` runs by hand.
    * - R7
      - The triangle level servo has no DC operating point with tri_clk static, so an AC bench
        measures the V-to-I amplifier alone.
      - medium
      - ``trigen_loop`` takes the V-to-I loop from AC and the servo from the overshoot of the
        per-period mean of tri after a 1 pC charge step.
-     - ``trigen_pm`` row at every corner. The planted fault on the servo capacitor is pending.
+     - ``trigen_pm`` row at every corner. The planted fault makes the servo's filter capacitor
+       sixteen times too large (``tests/faults/servo_filter_cap.patch``) and must fail the row.
    * - R8
      - At 1.5 CPU seconds per microsecond the channel runs alone take 22 minutes of CI on 8 cores.
      - medium
@@ -152,10 +157,13 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
        periods, so a servo with about 21 degrees of margin reads 66 degrees.
      - high
-     - Not repaired yet: record at least 300 us after the step and fail unless the per-period mean
-       has settled.
-     - The planted fault of R7 as a filter capacitor sixteen times too large, which must fail
-       trigen_pm; pending (fault_servo_cap).
+     - The step comes after 250 us of start-up and the record runs 340 us past it.
+       ``torrentmeas.bench`` prints no margin unless the last 16 per-period means lie within 1 % of
+       the peak deviation of their final value and that value within 1 % of the level before the
+       step.
+     - The planted fault of R7 reads 41.2 degrees at tt and 43.2 degrees at ff and fails
+       trigen_pm. ``tests/test_servo.py`` holds known answers for the margin and runs that must not
+       settle.
    * - R12
      - clkstop started a full-scale tone at t = 0 and stopped the clock at 112 us; at ss hand-over
        could come only after about 110 us, so the bench could read no current with the bridges
