@@ -19,8 +19,8 @@ xcmpp vddc 0 vref tri cmp_p icmp_p cmp
 xcmpn vddc 0 vref tri cmp_n icmp_n cmp
 cok clk_ok 0 5f
 
-* 1 pC step at the start of a rising ramp after 250 us of start-up, read by vinj
-iinj 0 inj pulse(0 1u 250.5u 1n 1n 0.998u 1)
+* 1 pC step at the start of a rising ramp after 350 us of start-up, read by vinj
+iinj 0 inj pulse(0 1u 350.5u 1n 1n 0.998u 1)
 vinj inj tri 0
 
 * tri starts at the foot of its first rising ramp, so the triangle starts near its settled level
@@ -34,13 +34,13 @@ set filetype=binary
 ac dec 20 100 1g
 write trigen_loop.raw v(xbias.x) v(vref)
 
-* Level servo: 340 us after the step, which the slowest servo worth passing rings out well within.
+* Level servo: 440 us after the step, in which even a servo of 40 degrees settles to 1 % at ss.
 * torrentmeas.bench takes the margin from the overshoot of the per-period mean of tri, and prints
 * none unless that mean has settled: its last 16 periods within 1 % of the step's peak deviation
 * of their final value, and that final value within 1 % of the level before the step.
 set appendwrite
 save v(tri) v(tri_clk) i(vinj)
-tran 2n 590.5u 0 5n
+tran 2n 790.5u 0 5n
 write trigen_loop.raw v(tri) v(tri_clk) i(vinj)
 .endc
 .end

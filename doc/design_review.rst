@@ -157,13 +157,13 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
        periods, so a servo with about 21 degrees of margin reads 66 degrees.
      - high
-     - The step comes after 250 us of start-up and the record runs 340 us past it.
+     - The step comes after 350 us of start-up and the record runs 440 us past it.
        ``torrentmeas.bench`` prints no margin unless the last 16 per-period means lie within 1 % of
        the peak deviation of their final value and that value within 1 % of the level before the
        step.
-     - The planted fault of R7 reads 41.2 degrees at tt and 43.2 degrees at ff and fails
-       trigen_pm. ``tests/test_servo.py`` holds known answers for the margin and runs that must not
-       settle.
+     - The planted fault of R7 reads 41.5, 39.8 and 43.1 degrees at tt, ss and ff (66.8 degrees at
+       tt on the old bench) and fails trigen_pm, where the servo reads 62 to 64 degrees.
+       ``tests/test_servo.py`` holds known answers for the margin and runs that must not settle.
    * - R12
      - clkstop started a full-scale tone at t = 0 and stopped the clock at 112 us; at ss hand-over
        could come only after about 110 us, so the bench could read no current with the bridges

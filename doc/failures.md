@@ -26,7 +26,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The clock watchdog never tripped at ff and tripped at 1.30 V at ss, where the transient also aborted.** Its thresholds were transistor trip points referred to vdda, which process and temperature move the wrong way, and its weak pull-down left saturation near 1.3 V. Both thresholds are now a resistor drop from vref, compared by a small differential pair on each side, with self-cascoded bias copies. They sit at 0.20 to 0.31 V and 1.51 to 1.62 V over tt, ss and ff at both temperature ends.
 - **The watchdog's bias moved the triangle mean by 20 mV.** A large triode sink on iref kicked the reference every cycle. The detector now compares the vref-side current, so its mirrors stay saturated.
 - **The servo filter bent the triangle by 10 %.** Its 800 kohm resistor hung on tri and drew (tri - lp)/800 kohm, 0.44 uA at a vertex against the 5.4 uA ramp current, so each ramp slowed toward its far end. The trigen bench read the source's slope 10 % lower from 1.2 to 1.4 V than from 0.8 to 1.0 V (sink 9 %, tt, schematic, signoff sim of benches/trigen.sp). The resistor is now 12.8 Mohm and the capacitor 0.25 pF, which keeps the pole and cuts the error to 1.8 to 4.1 % (source) and 1.0 to 1.5 % (sink) over tt, ss and ff at -20 and 85 C. What remains is the source's self-cascode losing output resistance with 0.3 to 0.4 V of headroom, still open in signoff/pending.
-- **A filter capacitor sixteen times too large did not lower the servo's margin in the first cut.** The capacitor hung on tri through 800 kohm only, so it added to the capacitance that the servo integrates on and its crossover fell with the filter pole. A patched run read no undershoot at all (tt, schematic, 1 pC step). With 12.8 Mohm and 0.25 pF the same mistake (4 pF) leaves tri and lp far apart, and trigen_loop reads 41.2 degrees at tt and 43.2 degrees at ff, so it is the planted fault of trigen_pm (tests/faults/servo_filter_cap.patch).
+- **A filter capacitor sixteen times too large did not lower the servo's margin in the first cut.** The capacitor hung on tri through 800 kohm only, so it added to the capacitance that the servo integrates on and its crossover fell with the filter pole. A patched run read no undershoot at all (tt, schematic, 1 pC step). With 12.8 Mohm and 0.25 pF the same mistake (4 pF) leaves tri and lp far apart, and trigen_loop reads 41.5 degrees at tt, 39.8 at ss and 43.1 at ff, so it is the planted fault of trigen_pm (tests/faults/servo_filter_cap.patch). The real servo reads 63.1, 62.2 and 63.7 degrees (schematic, signoff run of the fault check on a configuration holding trigen_pm alone).
 - **Triangle amplitude of 0.523 V at ss and 85 C** (0.928 V at ff and -20 C, signoff sim of benches/trigen.sp with the 12.8 Mohm filter). The corner spread of 1.77 to 1 nearly fills the 0.54 to 0.96 V window (1.78 to 1), so Ctri has to be centred within about 0.2 %. It is left until the ramp source is final, and stands in signoff/pending.
 
 ## predrv
@@ -42,7 +42,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Bridge Ron read wrong at ss.** 10 mA through a 100 um PMOS left the linear region. The bench now uses 50 mA through the whole bridge.
 - **ota_loop moved the OTA input common mode to 1.125 V.** The first bench drove hold high to get a DC path. It now keeps hold low (the run state) and centres the outputs with a servo behind the loop break.
 - **Triangle phase margin read wrong.** The first version subtracted the low-frequency phase. It is now 180 degrees plus the phase at crossover.
-- **trigen_loop read a ringing servo as well damped.** It recorded 80 us after its 1 pC step and took the final value from the last four periods, which on a servo that rings for 300 us lie on the first undershoot. The bench now waits 250 us before the step and records 340 us after it, and torrentmeas.bench prints no margin unless the per-period mean has settled (the last 16 periods within 1 % of the peak deviation of their final value, and that final value within 1 % of the level before the step, since a charge step leaves the equilibrium where it was).
+- **trigen_loop read a ringing servo as well damped.** It recorded 80 us after its 1 pC step and took the final value from the last four periods, which on a servo that rings for 300 us still fall toward the first undershoot. With the planted fault below it read 66.8 degrees at tt where the repaired bench reads 41.5. The bench now waits 350 us before the step, so that even a ringing servo has left its start-up, and records 440 us after it, and torrentmeas.bench prints no margin unless the per-period mean has settled (the last 16 periods within 1 % of the peak deviation of their final value, and that final value within 1 % of the level before the step, since a charge step leaves the equilibrium where it was).
 
 ## ctrl
 
