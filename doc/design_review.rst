@@ -66,17 +66,23 @@ yet, and the part stands in ``signoff/pending``.
      - Nominal Vtp of 0.7 V, comparator input range of 0.35 to 1.45 V, delay of at most 15 ns at
        0.28 V/us. The comparator's gain inverter has a feedback resistor, so it rests at its own
        trip point, which is also that of the identical inverter after it, and no systematic
-       offset adds to the delay.
+       offset adds to the delay. The servo filter no longer loads tri (12.8 Mohm and 0.25 pF in
+       place of 800 kohm and 4 pF), which bent each ramp by 10 % toward its far end.
      - Row ``cmp_delay``: ``benches/cmp_delay.sp`` ramps the input difference at 0.28 V/us through
        1 kohm on each side at 0.35 to 1.45 V common mode, at tt, ss and ff with VDDA = 1.71 V
-       (``signoff sim`` on the schematic: 10.7, 13.2 and 10.2 ns). ``benches/trigen.sp`` by hand.
+       (``signoff sim`` on the schematic: 10.7, 13.2 and 10.2 ns). ``trigen`` bench at every
+       corner at -20 and 85 C: rows ``triangle_amplitude`` (0.54 to 0.96 V),
+       ``triangle_slope_match`` and ``triangle_slope_range`` (2 % each, the latter on held ramps to
+       1.4 V and 0.4 V). Amplitude (0.523 V at ss, 85 C) and slope range (4.1 % at ss, 85 C) are
+       pending.
    * - R7
      - The triangle level servo has no DC operating point with tri_clk static, so an AC bench
        measures the V-to-I amplifier alone.
      - medium
      - ``trigen_loop`` takes the V-to-I loop from AC and the servo from the overshoot of the
        per-period mean of tri after a 1 pC charge step.
-     - ``trigen_pm`` row at every corner. The planted fault on the servo capacitor is pending.
+     - ``trigen_pm`` row at every corner. The planted fault makes the servo's filter capacitor
+       sixteen times too large (``tests/faults/servo_filter_cap.patch``) and must fail the row.
    * - R8
      - At 1.5 CPU seconds per microsecond the channel runs alone take 22 minutes of CI on 8 cores.
      - medium
@@ -159,10 +165,13 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
        periods, so a servo with about 21 degrees of margin reads 66 degrees.
      - high
-     - Not repaired yet: record at least 300 us after the step and fail unless the per-period mean
-       has settled.
-     - The planted fault of R7 as a filter capacitor sixteen times too large, which must fail
-       trigen_pm; pending (fault_servo_cap).
+     - The step comes after 350 us of start-up and the record runs 440 us past it.
+       ``torrentmeas.bench`` prints no margin unless the last 16 per-period means lie within 1 % of
+       the peak deviation of their final value and that value within 1 % of the level before the
+       step.
+     - The planted fault of R7 reads 41.5, 39.8 and 43.1 degrees at tt, ss and ff (66.8 degrees at
+       tt on the old bench) and fails trigen_pm, where the servo reads 62 to 64 degrees.
+       ``tests/test_servo.py`` holds known answers for the margin and runs that must not settle.
    * - R12
      - clkstop started a full-scale tone at t = 0 and stopped the clock at 112 us; at ss hand-over
        could come only after about 110 us, so the bench could read no current with the bridges
