@@ -148,9 +148,11 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        solves a standard-cell latch into its other state inside one time step. The switching row
        misses at tt, and every tone figure carries the artefact.
      - high
-     - A simulator set-up that is sound, shown by runs, never a change that hides the flip. Not
-       found yet: of the 22 set-ups in doc/failures.md none ran clean, so the benches use the
-       cheapest set with the fewest returns, and the flip stays open.
+     - A simulator set-up that is sound, shown by runs, never a change that hides the flip. The
+       ngspice on this machine's PATH is built with the Newton predictor; Debian's package is not,
+       and with Gear and a 50 ns step ceiling it ran the runs of doc/failures.md (The simulator
+       build) with no return but one, in the efficiency run at ss. The benches now use that
+       build and set (``make sim``); what is left stays open.
      - Rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple (at most 0) on the
        runs of each tone bench; pending (handover_flip) while they fail.
    * - R10
@@ -202,6 +204,6 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - The README called the ripple row met on the schematic OTA, where the row names the
        extracted one.
      - low
-     - The README gives the ripple figure as a schematic figure, and the row waits for the drawn
-       OTA (ota_layout in signoff/pending).
-     - README and pending.
+     - The OTA is drawn (``make core``, doc/ota_layout.md), and every channel bench simulates its
+       extracted layout, so the ripple row is judged as it names.
+     - README and the ripple row.
