@@ -19,8 +19,8 @@ BENCHES = [
     ("bridge", "predrv, hbridge", ["dead_rise_ns", "dead_fall_ns", "overlap_ns", "ron_ohm", "gate_rise_ns", "gate_fall_ns"]),
     ("vdda_good", "predrv, hbridge", ["imax_ma", "vdda_trip_v"]),
     ("trigen_loop", "trigen", ["pm_deg", "vi_pm_deg", "servo_pm_deg"]),
-    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "clk_ok_fall_us"]),
-    ("cmp_delay", "cmp", ["delay_rise_ns", "delay_fall_ns", "delay_rise_fast_ns", "delay_fall_fast_ns"]),
+    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "slope_linearity_pct", "clk_ok_fall_us"]),
+    ("cmp_delay", "cmp", ["delay_ns", "delay_rise_ns", "delay_fall_ns", "delay_fast_ns", "idd_ua"]),
 ]
 
 # name, signoff arguments and the conditions in words
@@ -212,9 +212,7 @@ def document(results, rows, revision, command):
             "The channel benches (efficiency, power, ripple, offset, idle, startup, sequence, clkstop and clipping) are not "
             "run at the crossings. Each takes tens of minutes a run, and the specification asks here for each block's "
             "shortest bench.",
-            "",
-            "The trigen and cmp figures come from the trigen_loop, trigen and cmp_delay decks of this commit. Those benches "
-            "are being reworked, and their figures must be rerun with `make crossings` once the new ones land."]
+]
     if failures:
         out += ["", "These runs gave no figure or no verdict, and count as failed:", ""]
         out += [f"- {failure}" for failure in failures]

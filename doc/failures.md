@@ -16,6 +16,10 @@ Each entry gives what was seen, its cause and the fix now in the design.
 ## loopnet
 
 - **Input common-mode ripple of 0.166 V pp at ff and 5.0 V** with 24.7 pF of Ccm. Ccm is now four units (32.9 pF) on each input, which gives 0.142 V pp.
+- **The integrators wound up to the rails while the output clipped.** The clipping bench (4 kHz at twice full scale, 2.7 V, tt, schematic, `signoff sim`) held the output clipped for two carrier periods after the tone came back into range, then undershot by 0.5 V, and took 27.5 us to track again; vop and von sat at 1.80 V and 0 V. Three attempts, each run the same way:
+  1. Clamps from each output to ground and VDDA, gated by VREF (a 100/0.5 pmos and a 40/0.5 nmos). The OTA's class-AB output out-drove them and the outputs still reached the rails: 20 us.
+  2. Clamps from each output into the summing node that it integrates, a VREF-gated switch in series with a MOSFET diode, so that the OTA needs to supply only the input current. Body effect put about 0.3 V on the diode's and the switch's thresholds, so they conducted only near the rail: 17.5 us.
+  3. The same with the diodes and the upper switches in wells of their own: 12.5 us, and the outputs peak at 1.78 V. This is the design now. The row clip_recovery (at most 10 us) stays in signoff/pending with this figure.
 
 ## cmp
 
