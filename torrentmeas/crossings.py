@@ -19,7 +19,7 @@ BENCHES = [
     ("bridge", "predrv, hbridge", ["dead_rise_ns", "dead_fall_ns", "overlap_ns", "ron_ohm", "gate_rise_ns", "gate_fall_ns"]),
     ("vdda_good", "predrv, hbridge", ["imax_ma", "vdda_trip_v"]),
     ("trigen_loop", "trigen", ["pm_deg", "vi_pm_deg", "servo_pm_deg"]),
-    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "slope_linearity_pct", "clk_ok_fall_us"]),
+    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "source_error_pct", "sink_error_pct", "clk_ok_fall_us"]),
     ("cmp_delay", "cmp", ["delay_ns", "delay_rise_ns", "delay_fall_ns", "delay_fast_ns", "idd_ua"]),
 ]
 
@@ -29,8 +29,8 @@ CROSSINGS = [
     ("ss_hot", ["--corner", "ss", "--at", "temp=85"], "ss, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
     ("ff_cold", ["--corner", "ff", "--at", "temp=-20"], "ff, -20 °C, VDDA 1.89 V, VBAT 5.0 V"),
     ("ff_hot_low", ["--corner", "ff", "--at", "temp=85", "--at", "vdd=1.71", "--at", "vbat=2.7"], "ff, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
-    ("ss_rc_low", ["--corner", "ss_rc_low"], "ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V"),
-    ("ff_rc_high", ["--corner", "ff_rc_high"], "ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V"),
+    ("ss_rc_low", ["--corner", "ss_rc_low", "--at", "temp=-20"], "ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V"),
+    ("ff_rc_high", ["--corner", "ff_rc_high", "--at", "temp=85"], "ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V"),
 ]
 
 

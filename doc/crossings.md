@@ -12,92 +12,67 @@ The locked corners pair slow devices with the cold end, the lowest supplies and 
 | 5 | ss_rc_low | ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V |
 | 6 | ff_rc_high | ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V |
 
-The figures below come from `make crossings` at commit c74d4e0. Each bench ran once per crossing through `signoff sim` on the benches' own ngspice. The OTA is its extracted layout (capacitance only) and every other block is its schematic with estimated wire loads. A value marked ✗ missed the limit of its row, as `signoff sim` judged it. The limits are the locked rows of signoff/torrent_bridge.limits.toml and the rows of our own in signoff/torrent_bridge.toml. A figure with no row is printed for comparison with the locked corners.
+The figures below come from `make crossings` at commit 71e6699. Each bench ran once per crossing through `signoff sim` on the benches' own ngspice. The OTA is its extracted layout (capacitance only) and every other block is its schematic with estimated wire loads. A value marked ✗ missed the limit of its row, as `signoff sim` judged it. The limits are the locked rows of signoff/torrent_bridge.limits.toml and the rows of our own in signoff/torrent_bridge.toml. A figure with no row is printed for comparison with the locked corners.
 
 ## Figures
 
 | Block | Figure | Limit | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|---|
-| ota | ota_loop.pm_deg | ≥ 60 deg | no figure | no figure | no figure | no figure | no figure | no figure |
-| ota | ota_loop.cm_pm_deg | ≥ 45 deg | no figure | no figure | no figure | no figure | no figure | no figure |
-| ota | ota_loop.fc_mhz | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| ota | ota_loop.a0_db | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.dead_rise_ns | 1.5 to 4 ns | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.dead_fall_ns | 1.5 to 4 ns | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.overlap_ns | ≤ 0 ns | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.ron_ohm | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.gate_rise_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | bridge.gate_fall_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | vdda_good.imax_ma | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| predrv, hbridge | vdda_good.vdda_trip_v | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen_loop.pm_deg | ≥ 45 deg | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen_loop.vi_pm_deg | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen_loop.servo_pm_deg | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen.vtp_v | 0.54 to 0.96 V | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen.tri_mean_v | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen.slope_mismatch_pct | ≤ 2 % | no figure | no figure | no figure | no figure | no figure | no figure |
-| trigen | trigen.clk_ok_fall_us | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| cmp | cmp_delay.delay_rise_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| cmp | cmp_delay.delay_fall_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| cmp | cmp_delay.delay_rise_fast_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
-| cmp | cmp_delay.delay_fall_fast_ns | no row | no figure | no figure | no figure | no figure | no figure | no figure |
+| ota | ota_loop.pm_deg | ≥ 60 deg | 71.16 | 73.17 | 67.71 | 67.59 | 63.05 | 77.2 |
+| ota | ota_loop.cm_pm_deg | ≥ 45 deg | 81.26 | 80.8 | 78 | 76.75 | 75.14 | 83.79 |
+| ota | ota_loop.fc_mhz | no row | 7.078 | 4.063 | 8.886 | 6.923 | 7.807 | 6.407 |
+| ota | ota_loop.a0_db | no row | 91.67 | 88.3 | 89.91 | 84.73 | 90.72 | 85.86 |
+| predrv, hbridge | bridge.dead_rise_ns | 1.5 to 4 ns | 1.55 | 2.887 | 1.96 | 3.599 | 2.379 | 2.346 |
+| predrv, hbridge | bridge.dead_fall_ns | 1.5 to 4 ns | 1.326 ✗ | 2.729 | 1.766 | 3.514 | 2.183 | 2.2 |
+| predrv, hbridge | bridge.overlap_ns | ≤ 0 ns | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv, hbridge | bridge.ron_ohm | no row | 1.758 | 2.92 | 1.975 | 3.393 | 2.155 | 2.662 |
+| predrv, hbridge | bridge.gate_rise_ns | no row | 1.885 | 2.891 | 2.237 | 3.459 | 2.391 | 2.699 |
+| predrv, hbridge | bridge.gate_fall_ns | no row | 1.699 | 2.322 | 1.789 | 2.518 | 1.851 | 2.23 |
+| predrv, hbridge | vdda_good.imax_ma | no row | 8.44e-09 | 6.216e-12 | 4.282e-12 | 3.197e-12 | 3.054e-09 | 4.643e-12 |
+| predrv, hbridge | vdda_good.vdda_trip_v | no row | 1.525 | 1.149 | 1.486 | 1.09 | 1.222 | 1.435 |
+| trigen | trigen_loop.pm_deg | ≥ 45 deg | 62.19 | 62.96 | 63.16 | 63.13 | 60.26 | 63.91 |
+| trigen | trigen_loop.vi_pm_deg | no row | 80.56 | 78.34 | 76.51 | 76.83 | 79.14 | 76.75 |
+| trigen | trigen_loop.servo_pm_deg | no row | 62.19 | 62.96 | 63.16 | 63.13 | 60.26 | 63.91 |
+| trigen | trigen.vtp_v | 0.54 to 0.96 V | 0.5491 | 0.523 ✗ | 0.9276 | 0.8567 | no figure | no figure |
+| trigen | trigen.tri_mean_v | no row | 0.8729 | 0.904 | 0.9171 | 0.9081 | no figure | no figure |
+| trigen | trigen.slope_mismatch_pct | ≤ 2 % | 0.007986 | 0.04636 | 0.1679 | 0.4756 | no figure | no figure |
+| trigen | trigen.slope_linearity_pct | ≤ 2 % | no figure | no figure | no figure | no figure | no figure | no figure |
+| trigen | trigen.clk_ok_fall_us | no row | 2.567 | 2.778 | 1.872 | 2.404 | no figure | no figure |
+| cmp | cmp_delay.delay_ns | ≤ 15 ns | 13.15 | 13.53 | 8.219 | 10.18 | 13.96 | 9.695 |
+| cmp | cmp_delay.delay_rise_ns | no row | 8.481 | 5.871 | 5.179 | 3.609 | 8.995 | 5.275 |
+| cmp | cmp_delay.delay_fall_ns | no row | 13.15 | 13.53 | 8.219 | 10.18 | 13.96 | 9.695 |
+| cmp | cmp_delay.delay_fast_ns | no row | 7.319 | 8.347 | 4.813 | 5.851 | 5.59 | 8.147 |
+| cmp | cmp_delay.idd_ua | no row | 19.19 | 19.56 | 27.32 | 27.05 | 25.19 | 20.5 |
 
 A bench whose rows fix a condition runs at it, unless the crossing names that condition itself, and a deck with no battery runs without the crossing's VBAT. The conditions of each run, as `signoff sim` printed them after the corner's name, and the netlists it simulated:
 
 | Bench | Netlist | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| ota_loop | schematic | no run | no run | no run | no run | no run | no run |
-| bridge | schematic | no run | no run | no run | no run | no run | no run |
-| vdda_good | schematic | no run | no run | no run | no run | no run | no run |
-| trigen_loop | schematic | no run | no run | no run | no run | no run | no run |
-| trigen | schematic | no run | no run | no run | no run | no run | no run |
-| cmp_delay | schematic | no run | no run | no run | no run | no run | no run |
+| ota_loop | ota extracted, others schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low | ff_rc_high |
+| bridge | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 vbat=3.6 | ff temp=-20.0 vbat=3.6 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low vbat=3.6 | ff_rc_high vbat=3.6 |
+| vdda_good | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low | ff_rc_high |
+| trigen_loop | schematic | ss temp=-20.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vdd=1.71 | ss_rc_low | ff_rc_high |
+| trigen | schematic | ss temp=-20.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vdd=1.71 | no run | no run |
+| cmp_delay | schematic | ss temp=-20.0 vdd=1.71 | ss temp=85.0 vdd=1.71 | ff temp=-20.0 vdd=1.71 | ff temp=85.0 vdd=1.71 | ss_rc_low vdd=1.71 | ff_rc_high vdd=1.71 |
 
 ## Misses
 
-None of the judged figures missed its row.
+Causes are in doc/failures.md under each block. No block was changed for them.
+
+| Block | Crossing | Figure | Value | Limit |
+|---|---|---|---|---|
+| predrv, hbridge | ss_cold_5v0 | bridge.dead_fall_ns | 1.326 | 1.5 to 4 ns |
+| trigen | ss_hot | trigen.vtp_v | 0.523 | 0.54 to 0.96 V |
 
 ## Not run
 
 The channel benches (efficiency, power, ripple, offset, idle, startup, sequence, clkstop and clipping) are not run at the crossings. Each takes tens of minutes a run, and the specification asks here for each block's shortest bench.
 
-The trigen and cmp figures come from the trigen_loop, trigen and cmp_delay decks of this commit. Those benches are being reworked, and their figures must be rerun with `make crossings` once the new ones land.
-
 These runs gave no figure or no verdict, and count as failed:
 
-- ota_loop at ss_cold_5v0: ota_loop: expected one line of figures, found 0
-- ota_loop at ss_hot: ota_loop: expected one line of figures, found 0
-- ota_loop at ff_cold: ota_loop: expected one line of figures, found 0
-- ota_loop at ff_hot_low: ota_loop: expected one line of figures, found 0
-- ota_loop at ss_rc_low: ota_loop: expected one line of figures, found 0
-- ota_loop at ff_rc_high: ota_loop: expected one line of figures, found 0
-- bridge at ss_cold_5v0: bridge: expected one line of figures, found 0
-- bridge at ss_hot: bridge: expected one line of figures, found 0
-- bridge at ff_cold: bridge: expected one line of figures, found 0
-- bridge at ff_hot_low: bridge: expected one line of figures, found 0
-- bridge at ss_rc_low: bridge: expected one line of figures, found 0
-- bridge at ff_rc_high: bridge: expected one line of figures, found 0
-- vdda_good at ss_cold_5v0: vdda_good: expected one line of figures, found 0
-- vdda_good at ss_hot: vdda_good: expected one line of figures, found 0
-- vdda_good at ff_cold: vdda_good: expected one line of figures, found 0
-- vdda_good at ff_hot_low: vdda_good: expected one line of figures, found 0
-- vdda_good at ss_rc_low: vdda_good: expected one line of figures, found 0
-- vdda_good at ff_rc_high: vdda_good: expected one line of figures, found 0
-- trigen_loop at ss_cold_5v0: trigen_loop: expected one line of figures, found 0
-- trigen_loop at ss_hot: trigen_loop: expected one line of figures, found 0
-- trigen_loop at ff_cold: trigen_loop: expected one line of figures, found 0
-- trigen_loop at ff_hot_low: trigen_loop: expected one line of figures, found 0
-- trigen_loop at ss_rc_low: trigen_loop: expected one line of figures, found 0
-- trigen_loop at ff_rc_high: trigen_loop: expected one line of figures, found 0
-- trigen at ss_cold_5v0: trigen: expected one line of figures, found 0
-- trigen at ss_hot: trigen: expected one line of figures, found 0
-- trigen at ff_cold: trigen: expected one line of figures, found 0
-- trigen at ff_hot_low: trigen: expected one line of figures, found 0
-- trigen at ss_rc_low: trigen: expected one line of figures, found 0
-- trigen at ff_rc_high: trigen: expected one line of figures, found 0
-- cmp_delay at ss_cold_5v0: cmp_delay: expected one line of figures, found 0
-- cmp_delay at ss_hot: cmp_delay: expected one line of figures, found 0
-- cmp_delay at ff_cold: cmp_delay: expected one line of figures, found 0
-- cmp_delay at ff_hot_low: cmp_delay: expected one line of figures, found 0
-- cmp_delay at ss_rc_low: cmp_delay: expected one line of figures, found 0
-- cmp_delay at ff_rc_high: cmp_delay: expected one line of figures, found 0
+- trigen at ss_rc_low: trigen: expected one line of figures, found 2
+- trigen at ff_rc_high: trigen: expected one line of figures, found 2
+- trigen at ss_cold_5v0: no figure slope_linearity_pct
+- trigen at ss_hot: no figure slope_linearity_pct
+- trigen at ff_cold: no figure slope_linearity_pct
+- trigen at ff_hot_low: no figure slope_linearity_pct
