@@ -31,6 +31,14 @@ xi1p clk_b tri_clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xi2n clk_d clk_b agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2 $ minimum
 xi2p clk_d clk_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ balanced edges
 
+* precharge while bias is off
+* With en low the bias sends no current and tri would sit near ground, so after power-up the servo
+* took about 8 us to bring it into the watchdog's window. The switch holds tri at VREF until iref
+* rises, so the triangle starts centred.
+xbon boff iref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls boff low once iref is up, 0.4 V trip against xbop
+xbop boff agnd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ weak pull-up, 0.5 uA while bias runs
+xpre tri boff vref agnd sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2 ps=2 $ 200 kohm, tri settles on VREF in 2 us; off with 0 V on its gate
+
 * integrating capacitor
 xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=68.4 l=68.4 $ 9.6 pF, with the loads 0.7 V peak to peak
 

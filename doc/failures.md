@@ -39,6 +39,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The servo filter bent the triangle by 10 %.** Its 800 kohm resistor hung on tri and drew (tri - lp)/800 kohm, 0.44 uA at a vertex against the 5.4 uA ramp current, so each ramp slowed toward its far end. The trigen bench read the source's slope 10 % lower from 1.2 to 1.4 V than from 0.8 to 1.0 V (sink 9 %, tt, schematic, signoff sim of benches/trigen.sp). The resistor is now 12.8 Mohm and the capacitor 0.25 pF, which keeps the pole and cuts the error to 1.8 to 4.1 % (source) and 1.0 to 1.5 % (sink) over tt, ss and ff at -20 and 85 C. What remains is the source's self-cascode losing output resistance with 0.3 to 0.4 V of headroom, still open in signoff/pending.
 - **A filter capacitor sixteen times too large did not lower the servo's margin in the first cut.** The capacitor hung on tri through 800 kohm only, so it added to the capacitance that the servo integrates on and its crossover fell with the filter pole. A patched run read no undershoot at all (tt, schematic, 1 pC step). With 12.8 Mohm and 0.25 pF the same mistake (4 pF) leaves tri and lp far apart, and trigen_loop reads 41.5 degrees at tt, 39.8 at ss and 43.1 at ff, so it is the planted fault of trigen_pm (tests/faults/servo_filter_cap.patch). The real servo reads 63.1, 62.2 and 63.7 degrees (schematic, signoff run of the fault check on a configuration holding trigen_pm alone).
 - **Triangle amplitude of 0.523 V at ss and 85 C** (0.928 V at ff and -20 C, signoff sim of benches/trigen.sp with the 12.8 Mohm filter). The corner spread of 1.77 to 1 nearly fills the 0.54 to 0.96 V window (1.78 to 1), so Ctri has to be centred within about 0.2 %. It is left until the ramp source is final, and stands in signoff/pending.
+- **After a power-up from zero the triangle took about 8 us to reach the watchdog's window.** With en low the bias sends no current, so tri sat near ground, and the level servo slews it up on half a microampere. clk_ok, and with it the mute, came 8 us later than with the supplies already up, and the OTA input common mode at ss with a 0.8 V input common mode fell to 0.817 V 20 us after en (start-up bench, `signoff sim`, schematic). An nmos switch now holds tri at VREF while iref is down; hand-over comes 47 us after en again, and the common mode reads 0.896 V, still 4 mV short of its row.
 
 ## predrv
 
