@@ -3,6 +3,6 @@
 .include channel.inc
 .control
 set filetype=binary
-tran 10n 335u 0 50n
+tran 10n 325u 0 50n
 write channel.raw
 .endc

@@ -13,7 +13,7 @@ from . import clipping, power, raw, ripple, servo, spectrum, waveform
 from .waveform import MeasureError
 
 LOAD_OHMS = 32.0
-SETTLE = 20e-6
+SETTLE = 10e-6
 GAIN = 2.0
 FULL_SCALE_OUT = 1.5
 
