@@ -19,7 +19,7 @@ BENCHES = [
     ("bridge", "predrv, hbridge", ["dead_rise_ns", "dead_fall_ns", "overlap_ns", "ron_ohm", "gate_rise_ns", "gate_fall_ns"]),
     ("vdda_good", "predrv, hbridge", ["imax_ma", "vdda_trip_v"]),
     ("trigen_loop", "trigen", ["pm_deg", "vi_pm_deg", "servo_pm_deg"]),
-    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "source_error_pct", "sink_error_pct", "clk_ok_fall_us"]),
+    ("trigen", "trigen", ["vtp_v", "tri_mean_v", "slope_mismatch_pct", "source_error_pct", "clk_ok_fall_us"]),
     ("cmp_delay", "cmp", ["delay_ns", "delay_rise_ns", "delay_fall_ns", "delay_fast_ns", "idd_ua"]),
 ]
 
