@@ -37,7 +37,7 @@ Above every row runs a routing channel with one horizontal metal2 trunk for each
 
 Each transistor keeps the schematic's finger count, with the generator's width per finger equal to the schematic's w/nf. Each sense resistor (w = 1 um, l = 1000 um) is drawn as 20 segments of 50 um in series, which LVS merges back into l = 1000 um. In the extracted netlist every segment carries its own head resistance of about 0.38 kohm, so each sense resistor simulates about 7 kohm (2.3 %) above the single schematic device. The Miller resistors are single 50 um segments, as in the schematic.
 
-LVS compares the layout with build/ota/ota.spice, which make writes from spice/ota.spice without its estimated wire loads (ideal capacitors that can't be drawn). The extracted netlist carries the drawn wiring in their place. The ota_loop bench loads the extracted OTA with the schematic of the feedback network (spice/loopnet.spice, through `[spice] include` in signoff/ota.toml).
+LVS compares the layout with spice/ota.spice, which lost its estimated wire loads once the OTA was drawn. The extracted netlist carries the drawn wiring in their place, and every channel bench of signoff/torrent_bridge.toml simulates that netlist. The ota_loop bench loads the extracted OTA with the schematic of the feedback network (spice/loopnet.spice, through `[spice] include` in signoff/ota.toml).
 
 ## Results
 
