@@ -159,9 +159,10 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - A 400 us tone run costs 2,900 CPU seconds or more with runs side by side, and the whole CI
        took 104 of its 120 minutes before the extracted OTA, the model and the logic flow.
      - high
-     - Mute of 16 carrier periods in place of 32, 20 us of settling in place of 40, tone records of
-       335 us and offset and idle records of 125 us, and ngspice's default tolerances with a 20 ns
-       step ceiling in place of Gear with chgtol = 1e-15 (a third of the Newton iterations).
+     - Mute of 16 carrier periods in place of 32, 10 us of settling after hand-over in place of 40,
+       tone records of 325 us and offset and idle records of 118 us, Gear with ngspice's default
+       tolerances and a 50 ns step ceiling in place of Gear with bypass and chgtol = 1e-15, and the
+       clipping bench at ss alone.
      - ``.ci/run`` prints its elapsed time; the README gives each bench's CPU seconds.
    * - R11
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
