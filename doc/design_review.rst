@@ -150,9 +150,10 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - high
      - A simulator set-up that is sound, shown by runs, never a change that hides the flip. The
        ngspice on this machine's PATH is built with the Newton predictor; Debian's package is not,
-       and with Gear and a 50 ns step ceiling it ran the runs of doc/failures.md (The simulator
-       build) with no return but one, in the efficiency run at ss. The benches now use that
-       build and set (``make sim``); what is left stays open.
+       and with Gear and a 50 ns step ceiling it returns far less often. The benches now use that
+       build and set (``make sim``). It is not yet sound: the clean-clone CI run at 4c24662
+       returned five times in 15 tone and clipping runs (doc/failures.md, The simulator build),
+       so the flip stays open.
      - Rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple (at most 0) on the
        runs of each tone bench; pending (handover_flip) while they fail.
    * - R10

@@ -168,3 +168,5 @@ The efficiency deck at tt (3.6 V, 335 us, trapezoidal, 10 ns ceiling) returned o
 The one return of 44.2 with the trapezoidal rule was of another kind: in a single 42 ns step clk_ok fell with sel and go, although clk_ok comes from detectors that move on nanoamperes into femtofarads and need microseconds to fall. The early hand-over of 44.2 with the 10 ns ceiling was the master latch of sel flipping while its clock held it opaque, in the step where both comparators switched. Both are solver states that the circuit cannot reach, and neither came back with Gear. Gear damps the point-to-point ringing that the trapezoidal rule can leave on stiff nodes of tiny capacitance, which would explain it, but that path is not shown.
 
 The benches therefore run on Debian's build with Gear and a 50 ns step ceiling. `make sim` links /usr/bin/ngspice into build/sim after checking that its build has no predictor, and CI and `make bench` put that folder first on PATH. On that set-up, with the OTA still a schematic, the ripple run at tt, -20 °C (335 us) read no return and no bad period, 0.416 slope ratio, the power run at ss 35.3 mW and 0.105 % THD with no return, and the efficiency run at ff 87.3 % and 6.016 dB with no return. The clean-clone CI run that the README cites is the full check over every run.
+
+The clean-clone CI runs on that set-up still returned to mute: twice in 16 tone and clipping runs at 71e6699 (the efficiency run at ss and the ripple run at tt, -20 °C, which gained 4 bad periods), and five times at 4c24662 (three in the power run at ss, one each in the efficiency run at ss and the ripple run at ss, -20 °C, with no bad period). The set-up is far better than the predictor build's, but not yet sound, and handover_flip stays open.
