@@ -40,7 +40,7 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/extract_cells.tcl scripts/ne
 # simulator
 # The benches run on the ngspice of Debian's package. The build in /usr/local/bin is configured with
 # --enable-predictor, and with it ngspice solved ctrl's flops into their other state after hand-over
-# (doc/failures.md, Simulator set-ups tried). The link is made only for a build without it.
+# (doc/failures.md, The simulator build). The link is made only for a build without it.
 NGSPICE ?= /usr/bin/ngspice
 SIM := build/sim
 

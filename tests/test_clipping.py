@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from test_bench import channel_raw, figures, supplies  # noqa: F401
-from torrentmeas import bench, clipping
+from torrentmeas import bench, clipping, waveform
 from torrentmeas.waveform import MeasureError
 
 PERIOD = 2.5e-6
@@ -90,10 +90,10 @@ def test_garbled_inputs_fail():
 def test_period_means_of_a_square():
     time = np.linspace(0, 10e-6, 10001)
     square = np.where((time % PERIOD) < 0.25 * PERIOD, 1.0, 0.0)
-    means = clipping.period_means(time, square, np.arange(5) * PERIOD)
+    means = waveform.period_means(time, square, np.arange(5) * PERIOD)
     assert means == pytest.approx(np.full(4, 0.25), abs=1e-3)
     with pytest.raises(MeasureError):
-        clipping.period_means(time, square, np.array([0.0, 12e-6]))
+        waveform.period_means(time, square, np.array([0.0, 12e-6]))
 
 
 def test_bench_refuses_a_record_that_never_clips(tmp_path, supplies, capsys):  # noqa: F811

@@ -152,7 +152,7 @@ def startup(channel, tone):
     if bounds.size < 12:
         raise MeasureError("fewer than 11 carrier periods after hand-over")
     difference = channel["outp"] - channel["outn"]
-    means = np.array([waveform.mean(time, difference, left, right) for left, right in zip(bounds[:-1], bounds[1:])])
+    means = waveform.period_means(time, difference, bounds)
     final = means[-10:].mean()
     bad = waveform.bad_period_mask(bounds, channel.logic_edges("outp", channel.vbat), channel.logic_edges("outn", channel.vbat))
     wrong = (np.abs(means - final) > 20e-3) | bad
@@ -174,8 +174,8 @@ def clip(channel, tone):
     bounds = channel.periods()
     bounds = bounds[(bounds >= start) & (bounds <= stop)]
     time = channel.time
-    output = clipping.period_means(time, channel["outp"] - channel["outn"], bounds)
-    expected = GAIN * clipping.period_means(time, channel["inp"] - channel["inn"], bounds)
+    output = waveform.period_means(time, channel["outp"] - channel["outn"], bounds)
+    expected = GAIN * waveform.period_means(time, channel["inp"] - channel["inn"], bounds)
     plateau = float(np.abs(output).max())
     worst, stretches = clipping.recovery(bounds[:-1], output, expected, 0.75 * plateau, 0.05 * FULL_SCALE_OUT)
     inside = (time >= start) & (time <= stop)

@@ -5,18 +5,6 @@ import numpy as np
 from .waveform import MeasureError
 
 
-def period_means(time, signal, boundaries):
-    """Mean of signal over each carrier period between consecutive boundaries."""
-    boundaries = np.asarray(boundaries, dtype=float)
-    if boundaries.size < 2:
-        raise MeasureError("period means need at least one whole period")
-    if boundaries[0] < time[0] or boundaries[-1] > time[-1]:
-        raise MeasureError("a carrier period lies outside the run")
-    integral = np.concatenate([[0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))])
-    at = np.interp(boundaries, time, integral)
-    return np.diff(at) / np.diff(boundaries)
-
-
 def recovery(starts, output, expected, in_range, tolerance):
     """Worst time from leaving clipping to tracking again, and the number of clipped stretches.
 
@@ -51,7 +39,7 @@ def recovery(starts, output, expected, in_range, tolerance):
         bad = np.nonzero(wrong[leave:stop])[0]
         if bad.size and leave + bad[-1] + 1 >= stop:
             if stop == starts.size:
-                raise MeasureError(f"the output has not recovered from clipping by the end of the record")
+                raise MeasureError("the output has not recovered from clipping by the end of the record")
             raise MeasureError(f"the output clips again at {starts[stop] * 1e6:.1f} us before it has recovered")
         settled = leave + (bad[-1] + 1 if bad.size else 0)
         worst = max(worst, starts[settled] - starts[leave])

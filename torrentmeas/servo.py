@@ -87,7 +87,7 @@ def servo_margin(time, tri, bounds, step):
     if first < BEFORE:
         raise MeasureError(f"only {first} carrier periods before the charge step, {BEFORE} needed")
 
-    means = np.array([waveform.mean(time, tri, left, right) for left, right in zip(bounds[:-1], bounds[1:])])
+    means = waveform.period_means(time, tri, bounds)
     before = means[first - BEFORE:first].mean()
     after = means[first:]
     if after.size < 2 * TAIL:

@@ -76,6 +76,14 @@ def mean(time, signal, start, stop):
     return np.trapezoid(cut, cut_time) / (stop - start)
 
 
+def period_means(time, signal, boundaries):
+    """Mean of signal over each carrier period between consecutive boundaries."""
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.size < 2:
+        raise MeasureError("period means need at least one whole period")
+    return np.array([mean(time, signal, left, right) for left, right in zip(boundaries[:-1], boundaries[1:])])
+
+
 def bad_period_mask(boundaries, *edge_sets):
     """For each carrier period (between consecutive boundaries), whether any output has other than
     one rising and one falling edge in it. edge_sets holds (rising, falling) pairs, one for each output."""
