@@ -49,8 +49,6 @@ Vinjectp injectp 0 dc 0 ac 0.5
 Vinjectn injectn 0 dc 0 ac 0.5 180
 
 .control
-* bypass=1 once let the operating point settle in a wrong state at tt, so it stays off here
-option bypass=0
 let bad = 0
 let dc_db = vector(17)*0
 let band_db = vector(17)*0
@@ -58,6 +56,9 @@ let k = 0
 foreach c 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40 1.45 1.50 1.55 1.60 1.65
   alterparam vcmin = $c
   reset
+  * reset brings back the deck's options, and bypass=1 lets the operating point settle in a
+  * wrong state, so it goes off again before each sweep
+  option bypass=0
   ac dec 10 1 100k
   let gain_db = db((v(vop) - v(von)) / (v(gatep) - v(gaten)))
   let g1 = -999
