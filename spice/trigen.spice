@@ -90,6 +90,16 @@ xls1 ls1 pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=3.1
 xls2 ls2 pg ls1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ two in series, 1/32 of xpa0
 xls0 nl pg ls2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.16 ps=2.16 $ self-cascode, half of xlt0
 
+* Start-up of the low detector
+* Its tail nodes carry the pair's own wells and the resistor, and after the bias started its tail
+* current charged them from ground in about 2 us, while nl's pull-up ran at once, so nl read tri as
+* low. clk_ok then fell for 2 us, reset ctrl's synchroniser and held the bridges low 4 us longer.
+* The tail nodes are now held near 1.15 V while the bias is off, and nl carries a small capacitor
+* that rides over what is left.
+xpl1 vdda boff sl1 agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ lvt pulls sl1 to about 1.15 V while boff is high, long to keep the pair's current small; off once the bias runs
+xpl2 vdda boff sl2 agnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ matched to xpl1
+xcnl nl agnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF rides over the last tenths of a microsecond
+
 * clk_ok logic
 xi3n oklo nl agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2 $ minimum
 xi3p oklo nl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum

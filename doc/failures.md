@@ -41,6 +41,8 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Triangle amplitude of 0.523 V at ss and 85 C** (0.928 V at ff and -20 C, signoff sim of benches/trigen.sp with the 12.8 Mohm filter). The corner spread of 1.77 to 1 nearly fills the 0.54 to 0.96 V window (1.78 to 1), so Ctri has to be centred within about 0.2 %. It is left until the ramp source is final, and stands in signoff/pending.
 - **After a power-up from zero the triangle took about 8 us to reach the watchdog's window.** With en low the bias sends no current, so tri sat near ground, and the level servo slews it up on half a microampere. clk_ok, and with it the mute, came 8 us later than with the supplies already up, and the OTA input common mode at ss with a 0.8 V input common mode fell to 0.817 V 20 us after en (start-up bench, `signoff sim`, schematic). An nmos switch now holds tri at VREF while iref is down; hand-over comes 47 us after en again, and the common mode reads 0.896 V, still 4 mV short of its row.
 
+- **clk_ok fell for 2 us just after en, and the OTA input common mode at ss with a 0.8 V input common mode read 0.896 V against its 0.9 V row.** With the bias off, the low detector's tail nodes (the pair's own wells and its 3.7 Mohm resistor) sat near ground. When the bias started, nl's pull-up ran at once while the tail current still charged those nodes, so nl read tri as below the window until about 2 us later. clk_ok dropped, reset ctrl's synchroniser and kept the bridges low until 6 us after en, so the common mode was still climbing 20 us after en. A 50 us start-up run with the detector nodes saved (ngspice on the deck that `signoff sim` wrote, ss, 0.8 V input common mode) showed it, and two repairs were tried on the same deck: an nmos holding the tail nodes near 1 V while the bias is off shortened the drop to 1.1 us, and a 0.29 pF capacitor on nl removed it but slowed the low detector's response to a stopped clock to 6 to 8 us and beyond the trigen bench's window at ss, 85 C. The design now holds the tail nodes at about 1.15 V with lvt switches (no more current with en low, 219 uA from VDDA against 220 uA before) and puts 0.1 pF on nl. clk_ok stays high through start-up, hand-over comes 43.5 us after en in place of 47.3 us, and the start-up bench reads 0.922 V (`signoff sim`, ss, vcm_in = 0.8, schematic except the extracted OTA). A clock stopped low is now detected in 3.3 to 4.6 us in place of 1.8 to 2.5 us (trigen bench, tt, ss and ff at both temperature ends), against the 10 us of clock_watchdog.
+
 ## predrv
 
 - **Dead time of only 0.64 and 0.44 ns.** The gate-sense inverters tripped about 0.3 V early and the delay chain was short. The sense inverters are skewed harder and two long-channel inverters were added to each path.
