@@ -12,15 +12,25 @@ xnst tri clk_b ns agnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.1
 xnsd dump_n clk_d ns agnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xnst
 xpdn dump_n dump_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ parks the dump near the triangle
 
-* nmos to pmos branch
+* nmos to pmos branch for the window detector
 xna2 sn2 iref agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ copy of xna0
 xnb2 pg iref sn2 agnd sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=13.74 ps=13.74 $ copy of xnb0
 xpa0 sp0 pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=7.74 ps=7.74 $ 5.4 uA, long for matching
 xpb0 pg pg sp0 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=22.9 ps=22.9 $ 16x stronger, holds xpa0 near saturation
 
+* source reference, low-voltage cascode
+* The cascode gates sit one resistor drop below the mirror gate, so each mirror device keeps
+* about 0.18 V across it at every corner and the source holds its current to 1.4 V at 1.71 V.
+* The drop is iref times a res_high_po, a fixed fraction of VREF over the corners.
+xna3 sn3 iref agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ copy of xna0
+xnb3 pc iref sn3 agnd sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=13.74 ps=13.74 $ copy of xnb0
+xrc pgs pc agnd sky130_fd_pr__res_high_po w=1 l=130 $ about 0.23 V at the ramp current
+xpa2 sp2 pgs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ wide for 0.1 V saturation, long for output resistance
+xpb2 pgs pc sp2 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ cascode, holds xpa2 at the drop of xpa1
+
 * source, steered between tri and its dump
-xpa1 sp1 pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=7.74 ps=7.74 $ copy of xpa0
-xpb1 ps pg sp1 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=22.9 ps=22.9 $ copy of xpb0
+xpa1 sp1 pgs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ copy of xpa2
+xpb1 ps pc sp1 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ copy of xpb2, 0.1 V saturation
 xpst tri clk_b ps vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ low drop at 5.4 uA
 xpsd dump_p clk_d ps vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matched to xpst
 xndp dump_p dump_p agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ parks the dump near the triangle
@@ -40,7 +50,7 @@ xbop boff agnd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 p
 xpre tri boff vref agnd sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2 ps=2 $ 200 kohm, tri settles on VREF in 2 us; off with 0 V on its gate
 
 * integrating capacitor
-xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=68.4 l=68.4 $ 9.6 pF, with the loads 0.7 V peak to peak
+xct tri agnd sky130_fd_pr__cap_mim_m3_1 w=67.27 l=67.27 $ 9.3 pF, centres the amplitude between ss at 85 C and ff at -20 C
 
 * level servo filter
 * The resistor's current comes out of the ramp current, so it is made large and the capacitor small.
