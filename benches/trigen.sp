@@ -60,8 +60,8 @@ let clk_ok_fall_us = (tok - 80.5u)*1e6
 meas tran okmin min v(clk_ok) from=5u to=80.4u
 let clk_ok_min_v = okmin
 
-* Slope within 0.4 to 1.4 V: the source from 0.8 to 1.0 V against 1.2 to 1.4 V, where it runs out
-* of headroom, and the sink from 1.0 to 0.8 V against 0.6 to 0.4 V. Each held ramp starts at a
+* Slope within 0.4 to 1.4 V: the source from 0.8 to 1.0 V against 1.2 to 1.4 V, where it has the
+* least headroom, and the sink from 1.0 to 0.8 V against 0.6 to 0.4 V. Each held ramp starts at a
 * vertex of the triangle, which lies below 0.8 V or above 1.0 V at every corner.
 meas tran ru1 when v(tri)=0.8 rise=1 from=80.5u
 meas tran ru2 when v(tri)=1.0 rise=1 from=80.5u

@@ -29,6 +29,10 @@ vinj inj tri 0
 .control
 set filetype=binary
 
+* bypass=1 left up to 0.9 mV of period-to-period noise in the per-period mean of tri at ff, more
+* than the 1 % settle test allows after a 99 mV step, so it stays off here
+option bypass=0
+
 * V-to-I loop: xbias forces x onto its vref pin with unity feedback, so the closed-loop response
 * v(x)/v(vref) gives the loop gain
 ac dec 20 100 1g
