@@ -36,9 +36,11 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor is now 68.4 um by 68.4 um, which gives 0.698 V pp at tt with the comparator and watchdog loads.
 - **The clock watchdog never tripped at ff and tripped at 1.30 V at ss, where the transient also aborted.** Its thresholds were transistor trip points referred to vdda, which process and temperature move the wrong way, and its weak pull-down left saturation near 1.3 V. Both thresholds are now a resistor drop from vref, compared by a small differential pair on each side, with self-cascoded bias copies. They sit at 0.20 to 0.31 V and 1.51 to 1.62 V over tt, ss and ff at both temperature ends.
 - **The watchdog's bias moved the triangle mean by 20 mV.** A large triode sink on iref kicked the reference every cycle. The detector now compares the vref-side current, so its mirrors stay saturated.
-- **The servo filter bent the triangle by 10 %.** Its 800 kohm resistor hung on tri and drew (tri - lp)/800 kohm, 0.44 uA at a vertex against the 5.4 uA ramp current, so each ramp slowed toward its far end. The trigen bench read the source's slope 10 % lower from 1.2 to 1.4 V than from 0.8 to 1.0 V (sink 9 %, tt, schematic, signoff sim of benches/trigen.sp). The resistor is now 12.8 Mohm and the capacitor 0.25 pF, which keeps the pole and cuts the error to 1.8 to 4.1 % (source) and 1.0 to 1.5 % (sink) over tt, ss and ff at -20 and 85 C. What remains is the source's self-cascode losing output resistance with 0.3 to 0.4 V of headroom, still open in signoff/pending.
+- **The servo filter bent the triangle by 10 %.** Its 800 kohm resistor hung on tri and drew (tri - lp)/800 kohm, 0.44 uA at a vertex against the 5.4 uA ramp current, so each ramp slowed toward its far end. The trigen bench read the source's slope 10 % lower from 1.2 to 1.4 V than from 0.8 to 1.0 V (sink 9 %, tt, schematic, signoff sim of benches/trigen.sp). The resistor is now 12.8 Mohm and the capacitor 0.25 pF, which keeps the pole and cuts the error to 1.8 to 4.1 % (source) and 1.0 to 1.5 % (sink) over tt, ss and ff at -20 and 85 C. What remained came from the ramp source (next note).
+- **The ramp source slowed toward 1.4 V.** Its self-cascode copied the pg reference, whose devices run at a W/L of about 2 and need 0.3 to 0.4 V across them, while at 1.4 V with VDDA at 1.71 V only 0.31 V is left above tri. A DC sweep of tri with the source switched onto it read 2.7 % less current at 1.3 V and 7.2 % less at 1.4 V than at 0.9 V (ss, 85 C, schematic), and the trigen bench read source errors of 1.8 to 4.1 %. The source now has its own reference (xna3, xnb3, xpa2, xpb2) and is a low-voltage cascode. Its mirror and cascode devices are 64 um by 2 um, so each saturates near 0.1 V, and the cascode gates sit a resistor drop (xrc, about 0.23 V) below the mirror gate, which holds each mirror device at 0.18 to 0.19 V at every corner. The drop is iref times a res_high_po, so it is a fixed fraction of VREF. The same sweep now reads 0.48 % less current at 1.4 V at ss and 85 C and 0.14 to 0.26 % at the other corners, and the trigen bench reads source errors of 0.58 to 1.15 % over tt, ss and ff at -20 and 85 C (`signoff sim`, schematic, at 5f39a42). The sink is unchanged at 1.03 to 1.53 %, and the up and down slopes match within 0.12 %. The new reference costs one more ramp current from VDDA (idd_ua 55.3 uA against 50.6 uA at ss and 85 C). A standard-Vt version was flatter still, but its cascode gate fell to 0.34 V at ss and -20 C, where the nmos copy that feeds it loses current.
 - **A filter capacitor sixteen times too large did not lower the servo's margin in the first cut.** The capacitor hung on tri through 800 kohm only, so it added to the capacitance that the servo integrates on and its crossover fell with the filter pole. A patched run read no undershoot at all (tt, schematic, 1 pC step). With 12.8 Mohm and 0.25 pF the same mistake (4 pF) leaves tri and lp far apart, and trigen_loop reads 41.5 degrees at tt, 39.8 at ss and 43.1 at ff, so it is the planted fault of trigen_pm (tests/faults/servo_filter_cap.patch). The real servo reads 63.1, 62.2 and 63.7 degrees (schematic, signoff run of the fault check on a configuration holding trigen_pm alone).
-- **Triangle amplitude of 0.523 V at ss and 85 C** (0.928 V at ff and -20 C, signoff sim of benches/trigen.sp with the 12.8 Mohm filter). The corner spread of 1.77 to 1 nearly fills the 0.54 to 0.96 V window (1.78 to 1), so Ctri has to be centred within about 0.2 %. It is left until the ramp source is final, and stands in signoff/pending.
+- **Triangle amplitude of 0.523 V at ss and 85 C** (0.928 V at ff and -20 C). The ramp source was not the cause: at ss and 85 C the triangle only reaches 1.17 V, where the old source had lost about 1 % near the top of each ramp, and with the new source the amplitude read 0.524 V. The spread comes from res_high_po and the MIM capacitor at their corners and from the resistor's temperature coefficient, 1.771 to 1 against the window's 1.778 to 1, so only centring is left. Ctri is now 67.27 um square, which gives 0.541 V at ss and 85 C and 0.958 V at ff and -20 C, about 0.2 % inside each limit (`signoff sim`, schematic, at 5f39a42). The crossings spread wider, and no Ctri fits them into the window. Ff devices with high res_high_po and MIM at 85 C (ff_rc_high) read 0.530 V, 1.9 % short, while ss devices with low passives at -20 C (ss_rc_low) read 0.958 V. Most of the difference to ss at 85 C is the bias block, whose V-to-I loop leaves x 21 mV under VREF at ff_rc_high (2.4 % less current, schematic operating point) against 2 mV at ss and 85 C.
+- **trigen_loop could not measure the servo at ff with the new source.** With the bypass of unchanged devices on, the per-period mean of tri wandered by up to 0.9 mV from one period to the next, and the settle test read 1.14 % of the 99 mV step against its 1 % (0.40 % with the old source). The same run without bypass reads 0.001 %, so trigen_loop turns bypass off, as ota_loop does. It then reads 62.6, 62.3 and 63.1 degrees at tt, ss and ff (`signoff sim`, schematic, at db17162), and with the planted servo filter fault applied to a copy 38.5, 38.1 and 39.4 degrees.
 - **After a power-up from zero the triangle took about 8 us to reach the watchdog's window.** With en low the bias sends no current, so tri sat near ground, and the level servo slews it up on half a microampere. clk_ok, and with it the mute, came 8 us later than with the supplies already up, and the OTA input common mode at ss with a 0.8 V input common mode fell to 0.817 V 20 us after en (start-up bench, `signoff sim`, schematic). An nmos switch now holds tri at VREF while iref is down; hand-over comes 47 us after en again, and the common mode reads 0.896 V, still 4 mV short of its row.
 
 ## predrv
