@@ -33,7 +33,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 ## trigen
 
 - **Singular operating point at the self-cascode reference.** Its gates sat on a net tied to nothing. They are now tied to iref.
-- **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor is now 68.4 um by 68.4 um, which gives 0.698 V pp at tt with the comparator and watchdog loads.
+- **Triangle of 0.66 V pp** with a 70 um by 70 um capacitor. The capacitor was then made 68.4 um by 68.4 um, which gave 0.698 V pp at tt with the comparator and watchdog loads (67.27 um since the amplitude was centred, below).
 - **The clock watchdog never tripped at ff and tripped at 1.30 V at ss, where the transient also aborted.** Its thresholds were transistor trip points referred to vdda, which process and temperature move the wrong way, and its weak pull-down left saturation near 1.3 V. Both thresholds are now a resistor drop from vref, compared by a small differential pair on each side, with self-cascoded bias copies. They sit at 0.20 to 0.31 V and 1.51 to 1.62 V over tt, ss and ff at both temperature ends.
 - **The watchdog's bias moved the triangle mean by 20 mV.** A large triode sink on iref kicked the reference every cycle. The detector now compares the vref-side current, so its mirrors stay saturated.
 - **The servo filter bent the triangle by 10 %.** Its 800 kohm resistor hung on tri and drew (tri - lp)/800 kohm, 0.44 uA at a vertex against the 5.4 uA ramp current, so each ramp slowed toward its far end. The trigen bench read the source's slope 10 % lower from 1.2 to 1.4 V than from 0.8 to 1.0 V (sink 9 %, tt, schematic, signoff sim of benches/trigen.sp). The resistor is now 12.8 Mohm and the capacitor 0.25 pF, which keeps the pole and cuts the error to 1.8 to 4.1 % (source) and 1.0 to 1.5 % (sink) over tt, ss and ff at -20 and 85 C. What remained came from the ramp source (next note).
