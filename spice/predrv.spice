@@ -32,21 +32,39 @@ Xcmd_p2 command_b vdda_good vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=
 Xcommand_n command command_b pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ drives two gate inputs
 Xcommand_p command command_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives two gate inputs
 
+* delay bias
+* The dead time is set by currents mirrored from this VDDA-derived reference, so it does not
+* scale with vbat. The reference and mirrors are g5v0d10v5 so that they match the current
+* sources on vbat. Without VDDA there is no bias, so the high side can never turn on.
+Xbias_r vdda nbias agnd sky130_fd_pr__res_high_po w=0.35 l=540 $ about 1.5 uA at tt, 520 kohm
+Xbias_n nbias nbias pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ long unit device for matching
+Xbias_hold nbias pgnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds nbias against gate coupling
+Xpbias_n pbias nbias pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ unit copy of the reference
+Xpbias_p pbias pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ long unit device for matching
+Xpbias_hold pbias vbat sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds pbias to vbat
+
 * low side off sense
+* ng_low charges from a fixed current once ng falls near its threshold, and the buffer trips
+* at about half of vbat, so this delay grows with vbat while the gate paths speed up.
 Xnoff_n ng_low ng pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ strong pull-down puts the trip near the bridge threshold
-Xnoff_p ng_low ng vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2 $ weak pull-up puts the trip near the bridge threshold
-Xnoff_delay_n ng_low_b ng_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ sets the dead time
-Xnoff_delay_p ng_low_b ng_low vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ sets the dead time
-Xnoff_out_n nmos_off ng_low_b pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ sets the dead time
-Xnoff_out_p nmos_off ng_low_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ sets the dead time
+Xnoff_p ng_low ng noff_src vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ no source current while ng is high
+Xnoff_i noff_src pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=13 l=2 nf=1 ad=3.77 as=3.77 pd=27.2 ps=27.2 $ 6.5 times the reference sets the rising dead time
+Xnoff_delay_n ng_low_b ng_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ light load on the ramp
+Xnoff_delay_p ng_low_b ng_low vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ light load on the ramp
+Xnoff_out_n nmos_off ng_low_b pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+Xnoff_out_p nmos_off ng_low_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ balanced edges
 
 * high side off sense
+* The same with a sunk current. While VDDA is missing, vdda_low bypasses the current sink
+* so that the low side still turns on.
 Xpon_p pg_low pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ strong pull-up puts the trip near the bridge threshold
-Xpon_n pg_low pg pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=2 ps=2 $ weak pull-down puts the trip near the bridge threshold
-Xpon_delay_n pg_low_b pg_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ sets the dead time
-Xpon_delay_p pg_low_b pg_low vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ sets the dead time
-Xpon_out_n pmos_on pg_low_b pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ sets the dead time
-Xpon_out_p pmos_on pg_low_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ sets the dead time
+Xpon_n pg_low pg pon_src pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ no sink current while pg is low
+Xpon_i pon_src nbias pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 6 times the reference sets the falling dead time
+Xpon_force pon_src vdda_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+Xpon_delay_n pg_low_b pg_low pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ light load on the ramp
+Xpon_delay_p pg_low_b pg_low vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ light load on the ramp
+Xpon_out_n pmos_on pg_low_b pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
+Xpon_out_p pmos_on pg_low_b vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ balanced edges
 
 * high side gate path
 Xpa_n1 pdrive_b command pa_mid pgnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ drives the first buffer
