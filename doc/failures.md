@@ -45,7 +45,15 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 - **Dead time of only 0.64 and 0.44 ns.** The gate-sense inverters tripped about 0.3 V early and the delay chain was short. The sense inverters are skewed harder and two long-channel inverters were added to each path.
 - **Both outputs rose to 0.97 V during a fast battery ramp at ff.** At VBAT of about 0.85 V the long sensor load was below threshold, so the sensor node lagged VBAT, read VDDA as good, and the unset level shifter turned the high side on. A 200 fF MIM capacitor from the sensor node to vbat now holds the node at VBAT during the ramp.
-- **Falling-edge dead time of 1.33 ns at ss, -20 °C and VBAT 5.0 V** (doc/crossings.md, crossing 1), under the 1.5 ns floor of the dead_time_fall row, which is set at 3.6 V. The rising edge read 1.55 ns and there was no overlap. It is the battery, not the process: hand runs of `signoff sim scripts/crossings.toml bridge --at vbat=5.0` at commit 73e88cd read 1.35 and 1.56 ns at tt, and 1.09 and 1.30 ns at ff, -20 °C. We think the cause is that the gate-sense inverters and the long-channel delay inverters all run from VBAT, so at 5.0 V they switch faster on more overdrive, and the last stages slew the bridge gates faster (1.7 ns gate edges at 5.0 V against 2.3 ns at 3.6 V). No row holds the dead time at 5.0 V, so CI never sees it. Not mended yet. A delay that does not scale with VBAT (a current-starved delay stage biased from VDDA, for example) would hold the floor, and a dead-time row at 5.0 V would keep it.
+- **Dead time of 1.33 ns at ss, -20 °C and VBAT 5.0 V, and 3.88 ns at 2.7 V.** The dead_time rows are set at 3.6 V, and at 5.0 V the falling edge read 1.33 ns (doc/crossings.md, crossing 1), under the 1.5 ns floor. `signoff sim` of the bridge bench at 63ff889 (schematic) read 3.75 and 3.62 ns at tt and 2.7 V against 1.56 and 1.34 ns at 5.0 V, so the spread over the battery alone nearly filled the window. The off-sense inverters, the long-channel delay inverters and the gate buffers all ran from VBAT, and every stage sped up with it by a similar factor. Now each off-sense inverter charges (ng side) or discharges (pg side) its output from a fixed current, mirrored from a res_high_po reference on VDDA (1.1 uA at ss, 1.5 uA at tt and 2.0 uA at ff), through a switch that the sensed gate closes near its threshold. The long-channel inverters are minimum buffers now. The buffer trips at about half of VBAT, so this part of the delay grows with the battery while the gate paths speed up, and the sum stays nearly flat. Without VDDA there is no current, so the high side can never turn on, and vdda_low bypasses the current sink of the pg side so that the low side still does. The rows dead_time_rise_battery, dead_time_fall_battery and bridge_overlap_battery hold the dead time at 2.7 and 5.0 V. Every figure from here on comes from `signoff sim` at eb00e33 on the schematic. Over tt, ss and ff at -20 and 85 °C and 2.7, 3.6 and 5.0 V, and at the six crossings of doc/crossings.md, the bridge bench reads 1.75 to 3.11 ns of dead time with no overlap (table below). At the locked corners the gate edges moved by 0.14 ns at most, and in every run they stay under 4 ns. The reference costs about 8 uW for each pre-driver, since the bench's idle pre-driver at tt and 3.6 V draws 77.5 uW against 69.5 uW at 63ff889. The VDDA-good behaviour is unchanged. vdda_good trips at 1.24 V at ss and 1.43 V at ff as before, and the sequence bench reads at most 0.2 nA in the receiver at ss and ff.
+
+| Corner | Rising edge, 2.7 / 3.6 / 5.0 V | Falling edge, 2.7 / 3.6 / 5.0 V |
+|---|---|---|
+| tt, 27 °C | 2.16 / 2.14 / 2.64 ns | 2.01 / 2.19 / 2.63 ns |
+| ss, -20 °C | 2.42 / 2.41 / 2.98 ns | 2.09 / 2.33 / 2.84 ns |
+| ss, 85 °C | 2.57 / 2.60 / 3.11 ns | 2.33 / 2.53 / 3.10 ns |
+| ff, -20 °C | 1.80 / 1.77 / 2.12 ns | 1.75 / 1.89 / 2.22 ns |
+| ff, 85 °C | 1.92 / 1.89 / 2.24 ns | 1.89 / 2.00 / 2.41 ns |
 
 ## Benches and measurement
 
