@@ -44,6 +44,9 @@ let ibias_max = 0
 foreach c 0.35 0.65 0.9 1.2 1.45
   alterparam cm = $c
   reset
+  * Bypass moved single edges of the slow ramp by up to 6 ns, so it is turned off after each
+  * reset, which reloads the shared options.
+  option bypass=0
   tran 0.2n 6.5u
   let half = v(vdda)[0]/2
   let vd = v(rp) - v(rn)
