@@ -151,9 +151,11 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - A simulator set-up that is sound, shown by runs, never a change that hides the flip. The
        ngspice on this machine's PATH is built with the Newton predictor; Debian's package is not,
        and with Gear and a 50 ns step ceiling it returns far less often. The benches now use that
-       build and set (``make sim``). It is not yet sound: the clean-clone CI run at 4c24662
-       returned five times in 15 tone and clipping runs (doc/failures.md, The simulator build),
-       so the flip stays open.
+       build and set (``make sim``), with the bypass of unchanged devices. It is not yet sound: the
+       clean-clone CI run at 4c24662 returned five times in 15 tone and clipping runs. A 140 us cut
+       of the power deck at ss repeats its three returns to the nanosecond and shows each as the
+       master latch of sel flipping while opaque, in the step where a comparator output starts to
+       switch (doc/failures.md, Bypass, and three returns taken apart), so the flip stays open.
      - Rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple (at most 0) on the
        runs of each tone bench; pending (handover_flip) while they fail.
    * - R10
@@ -162,8 +164,9 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - high
      - Mute of 16 carrier periods in place of 32, 10 us of settling after hand-over in place of 40,
        tone records of 325 us and offset and idle records of 118 us, Gear with ngspice's default
-       tolerances and a 50 ns step ceiling in place of Gear with bypass and chgtol = 1e-15, and the
-       clipping bench at ss alone.
+       tolerances and a 50 ns step ceiling in place of Gear with bypass and chgtol = 1e-15, the
+       clipping bench at ss alone, its rows first among the rows of our own, and then the bypass
+       of unchanged devices, which takes a quarter off each tone run with the same figures.
      - ``.ci/run`` prints its elapsed time; the README gives each bench's CPU seconds.
    * - R11
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four

@@ -109,7 +109,7 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a return is rare but not gone: the clean-clone CI run returned five times in 15 tone and clipping runs, three of them in the power run at ss, and none of them left a bad carrier period in a ripple run. It stands in signoff/pending (handover_flip), with the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a return is rare but not gone: the clean-clone CI run returned five times in 15 tone and clipping runs, three of them in the power run at ss, and none of them left a bad carrier period in a ripple run. It stands in signoff/pending (handover_flip), with the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
 
 Each tone record is the mute (16 carrier periods, hand-over at about 48 µs after t = 0), 10 µs of settling after hand-over (the start-up bench settles 1 to 6 µs after it) and one 4 kHz period, with the tone starting as the mute ends, so the tone benches run 325 µs. Offset and idle take 20 carrier periods after the same settling, 118 µs in all, and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 115 µs.
 
