@@ -28,10 +28,9 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Mean delay of about 16 ns at tt.** The long-channel gain inverter slewed its output from a rail. It is now an L = 1 um inverter loaded by a three-high stack of the same unit, so that the two trip points track.
 - **Delay of 16.5 ns at tt and 17.95 ns at ss at 0.28 V/us.** The three-high stack at x rested 9 mV below the trip point of the single gain inverter (body effect in the stack), and that inverter's output then rested 0.3 to 0.5 V away from the trip point of the short inverter after it. Together they made 1 to 2.4 mV of systematic offset, which at 0.28 V/us delays one edge by up to 8 ns. The stack's gates and the gain inverter's Miller capacitance also gave x a lag of about 5 ns. The gain inverter now has a 390 kohm res_high_po from its output back to x, so x and y rest at its own trip point, and the inverter after it is the same unit, so it trips where y rests. A run of `signoff sim` on the schematic reads 10.7, 13.2 and 10.2 ns at tt, ss and ff with VDDA at 1.71 V over 0.35 to 1.45 V common mode.
 - **Offset of 1.5 mV at 0.35 V common mode** after that change. In the pmos pair's fold, xmd copied xld with 0.15 V more drain voltage and xmpx copied xmpd with 0.13 V more, and both errors added current. xmpd and xmpx are now W/L = 0.5 (w = 1, l = 2), so pd sits close to ap and the Vsg of xmpx close to vdda - x.
-- **Offset sigma above 3 mV.** Thirty mismatch samples at tt, run by hand with the kit's mismatch models (seeds 1 to 30, DC trip point, schematic), read 6.1, 4.0 and 4.7 mV at 0.35, 0.9 and 1.45 V common mode, against 8.0, 4.9 and 5.7 mV for the circuit before the delay repair. Each signal crossed one or two diode-and-copy mirrors on its way to x, and the kit gives the lvt pmos more than three times the threshold mismatch of the standard nmos for the same area (10.9 against 3.4 mV um). A linear sensitivity run (each device's gate moved by 0.5 mV at the trip point) put 1.6 to 2.5 mV on each pmos mirror device at 1.45 V and about 2 mV on each nmos fold device and on each pmos input device at 0.35 V. Larger or longer mirrors would have slowed their poles and used up the headroom at 1.71 V, so the fold is now a folded cascode with a single mirror. The top sources (xps1, xps2) carry no signal, so they are long standard-Vt pmos of 72 um2. The bottom mirror (xm1, xm2) is the only one in the signal path, and 30 kohm source resistors cut its share about threefold. The nmos pair is standard Vt, and the lvt pmos pair grew from 20 to 60 um2. `signoff sim signoff/torrent_bridge.toml cmp_offset --corner tt --samples 30` (schematic, benches/cmp_offset.sp, rows cmp_offset_035, cmp_offset_090 and cmp_offset_145) now reads a sigma of 2.05, 1.11 and 1.26 mV with means of 0.34, 0.10 and -0.01 mV. The same bench on the old circuit reads 6.09, 4.02 and 4.72 mV with means of -1.8 to -1.9 mV. `signoff sim` of cmp_delay on the schematic reads 8.02, 9.49 and 6.94 ns at tt, ss and ff, 10.50 ns at ss, 85 C and 6.32 ns at ff, -20 C, and idd_ua reads 24.5, 20.8 and 28.7 uA at tt, ss and ff (22.9, 19.2 and 27.1 uA before).
-- **Lower triangle from the larger pmos pair.** The input capacitance went up from about 115 to about 180 fF, which lowers the triangle by about 1.2 % in the trigen bench (`signoff sim` of trigen, schematic: 0.549 to 0.543 V at ss, -20 C, and 0.523 to 0.516 V at ss, 85 C). Ctri has not been changed for it.
-- **One edge of cmp_delay moved by up to 6 ns with bypass on.** With the bypass of unchanged devices, the slow ramp's rising edge at 1.45 V read 13.5 ns at tt where it reads 7.1 ns without bypass, and at ss, 85 C the worst edge read 13.1 against 10.0 ns (folded cascode before the clamp). The bench now turns bypass off after each reset. The old circuit reads the same with either setting (10.7, 13.1 and 10.2 ns at tt, ss and ff).
-- **Slower recovery from a large input at the fast ramp.** In the folded cascode a large input pushes x and f2 up toward vdda, and they take longer to come back, so delay_fast_ns (5 V/us, no row) read up to 19 ns at ss, 85 C, against 6 to 8 ns for the old circuit. The pmos clamp xcl, gated from the cascode bias, holds x below about 1.15 V, which gives 10.8, 13.4 and 10.5 ns at tt, ss and ff, 8.8 ns at ff, -20 C and still 18.7 ns at ss, 85 C. A matching nmos clamp for the low side brought the falling edges to about 6.5 ns but raised idd_ua by 3 uA, and two diodes across Rf brought every edge under 9 ns but kept the gain inverter at its trip point (31.7 uA at tt), so both were left out.
+- **Offset sigma above 3 mV (open).** Thirty mismatch samples at tt with the kit's mismatch models (seeds 1 to 30, DC trip point, schematic) read 6.1, 4.0 and 4.7 mV at 0.35, 0.9 and 1.45 V common mode, against 8.0, 4.9 and 5.7 mV for the circuit before the delay repair. benches/cmp_offset.sp now makes that run, and the rows cmp_offset_035, cmp_offset_090 and cmp_offset_145 hold each sigma to the architecture's 3 mV (pending). Each signal crosses one or two diode-and-copy mirrors on its way to x, and the kit gives the lvt pmos more than three times the threshold mismatch of the standard nmos for the same area (10.9 against 3.4 mV um). A linear sensitivity run (each device's gate moved by 0.5 mV at the trip point) put 1.6 to 2.5 mV on each pmos mirror device at 1.45 V and about 2 mV on each nmos fold device and on each pmos input device at 0.35 V. One attempt, then taken back:
+  1. A folded cascode with a single mirror in the signal path (30 kohm source resistors on it), long standard-Vt top sources of 72 um2, a standard-Vt nmos pair and a 60 um2 lvt pmos pair read 2.05, 1.11 and 1.26 mV (`signoff sim` of cmp_offset, 30 samples) and 8.0, 9.5 and 6.9 ns of cmp_delay at tt, ss and ff. In the channel's trigen bench it bent the triangle's ramp: the source's slope from 1.2 to 1.4 V read 3.3 % off its slope from 0.8 to 1.0 V at ss, 85 C, against 1.3 % with the circuit above, so triangle_slope_range failed. A 30 um2 pmos pair read 3.5 % and an lvt nmos pair 3.4 %, so neither input pair's gate capacitance alone explains it. At the 5 V/us ramp its delay also rose to 18.7 ns at ss, 85 C against 6 to 8 ns, because a large input pushed x toward vdda. The comparator is back to the circuit above, and the fold needs a design that does not load tri that way.
+- **One edge of cmp_delay moved by up to 6 ns with bypass on** in that folded cascode, so the bench now turns bypass off after each reset. The circuit above reads the same with either setting (10.7, 13.1 and 10.2 ns at tt, ss and ff).
 
 ## trigen
 
