@@ -23,14 +23,15 @@ BENCHES = [
     ("cmp_delay", "cmp", ["delay_ns", "delay_rise_ns", "delay_fall_ns", "delay_fast_ns", "idd_ua"]),
 ]
 
-# name, signoff arguments and the conditions in words
+# name, signoff arguments and the conditions in words; each names its battery, so that a bench whose
+# rows hold several batteries (bridge) runs once, at the crossing's own
 CROSSINGS = [
     ("ss_cold_5v0", ["--corner", "ss", "--at", "temp=-20", "--at", "vbat=5.0"], "ss, -20 °C, VDDA 1.71 V, VBAT 5.0 V"),
-    ("ss_hot", ["--corner", "ss", "--at", "temp=85"], "ss, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
-    ("ff_cold", ["--corner", "ff", "--at", "temp=-20"], "ff, -20 °C, VDDA 1.89 V, VBAT 5.0 V"),
+    ("ss_hot", ["--corner", "ss", "--at", "temp=85", "--at", "vbat=2.7"], "ss, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
+    ("ff_cold", ["--corner", "ff", "--at", "temp=-20", "--at", "vbat=5.0"], "ff, -20 °C, VDDA 1.89 V, VBAT 5.0 V"),
     ("ff_hot_low", ["--corner", "ff", "--at", "temp=85", "--at", "vdd=1.71", "--at", "vbat=2.7"], "ff, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
-    ("ss_rc_low", ["--corner", "ss_rc_low", "--at", "temp=-20"], "ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V"),
-    ("ff_rc_high", ["--corner", "ff_rc_high", "--at", "temp=85"], "ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V"),
+    ("ss_rc_low", ["--corner", "ss_rc_low", "--at", "temp=-20", "--at", "vbat=2.7"], "ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V"),
+    ("ff_rc_high", ["--corner", "ff_rc_high", "--at", "temp=85", "--at", "vbat=5.0"], "ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V"),
 ]
 
 
