@@ -12,7 +12,7 @@ The locked corners pair slow devices with the cold end, the lowest supplies and 
 | 5 | ss_rc_low | ss devices, low res_high_po and MIM, -20 °C, VDDA 1.71 V, VBAT 2.7 V |
 | 6 | ff_rc_high | ff devices, high res_high_po and MIM, 85 °C, VDDA 1.89 V, VBAT 5.0 V |
 
-The figures below come from `make crossings` at commit 0471c95. Each bench ran once per crossing through `signoff sim` on the benches' own ngspice. The OTA is its extracted layout (capacitance only) and every other block is its schematic with estimated wire loads. A value marked ✗ missed the limit of its row, as `signoff sim` judged it. The limits are the locked rows of signoff/torrent_bridge.limits.toml and the rows of our own in signoff/torrent_bridge.toml. A figure with no row is printed for comparison with the locked corners.
+The figures below come from `make crossings` at commit 2566492. Each bench ran once per crossing through `signoff sim` on the benches' own ngspice. The OTA is its extracted layout (capacitance only) and every other block is its schematic with estimated wire loads. A value marked ✗ missed the limit of its row, as `signoff sim` judged it. The limits are the locked rows of signoff/torrent_bridge.limits.toml and the rows of our own in signoff/torrent_bridge.toml. A figure with no row is printed for comparison with the locked corners.
 
 ## Figures
 
@@ -22,22 +22,22 @@ The figures below come from `make crossings` at commit 0471c95. Each bench ran o
 | ota | ota_loop.cm_pm_deg | ≥ 45 deg | 81.26 | 80.8 | 78 | 76.75 | 75.14 | 83.79 |
 | ota | ota_loop.fc_mhz | no row | 7.078 | 4.063 | 8.886 | 6.923 | 7.807 | 6.407 |
 | ota | ota_loop.a0_db | no row | 91.67 | 88.3 | 89.91 | 84.73 | 90.72 | 85.86 |
-| predrv, hbridge | bridge.dead_rise_ns | 1.5 to 4 ns | 1.55 | 2.887 | 1.96 | 3.599 | 2.379 | 2.346 |
-| predrv, hbridge | bridge.dead_fall_ns | 1.5 to 4 ns | 1.326 ✗ | 2.729 | 1.766 | 3.514 | 2.183 | 2.2 |
-| predrv, hbridge | bridge.overlap_ns | ≤ 0 ns | 0 | 0 | 0 | 0 | 0 | 0 |
-| predrv, hbridge | bridge.ron_ohm | no row | 1.758 | 2.92 | 1.975 | 3.393 | 2.155 | 2.662 |
-| predrv, hbridge | bridge.gate_rise_ns | no row | 1.885 | 2.891 | 2.237 | 3.459 | 2.391 | 2.699 |
-| predrv, hbridge | bridge.gate_fall_ns | no row | 1.699 | 2.322 | 1.789 | 2.518 | 1.851 | 2.23 |
-| predrv, hbridge | vdda_good.imax_ma | no row | 8.44e-09 | 6.216e-12 | 4.282e-12 | 3.197e-12 | 3.054e-09 | 4.643e-12 |
-| predrv, hbridge | vdda_good.vdda_trip_v | no row | 1.525 | 1.149 | 1.486 | 1.09 | 1.222 | 1.435 |
-| trigen | trigen_loop.pm_deg | ≥ 45 deg | 62.19 | 62.94 | 63.16 | 63.14 | 60.26 | 63.91 |
+| predrv, hbridge | bridge.dead_rise_ns | 1.5 to 4 ns; 1.5 to 4 ns | 2.979 | 2.573 | 2.116 | 2.094 | 2.201 | 2.834 |
+| predrv, hbridge | bridge.dead_fall_ns | 1.5 to 4 ns; 1.5 to 4 ns | 2.837 | 2.33 | 2.225 | 2.093 | 1.907 | 3.024 |
+| predrv, hbridge | bridge.overlap_ns | ≤ 0 ns; ≤ 0 ns | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv, hbridge | bridge.ron_ohm | no row | 1.758 | 3.822 | 1.646 | 3.393 | 2.82 | 2.176 |
+| predrv, hbridge | bridge.gate_rise_ns | no row | 1.84 | 3.932 | 1.756 | 3.551 | 3.32 | 2.096 |
+| predrv, hbridge | bridge.gate_fall_ns | no row | 1.652 | 2.78 | 1.652 | 2.606 | 2.163 | 1.982 |
+| predrv, hbridge | vdda_good.imax_ma | no row | 6.033e-05 | 1.545e-10 | 2.355e-11 | 3.349e-05 | 0.0008342 | 5.504e-05 |
+| predrv, hbridge | vdda_good.vdda_trip_v | no row | 1.524 | 1.149 | 1.486 | 1.089 | 1.223 | 1.436 |
+| trigen | trigen_loop.pm_deg | ≥ 45 deg | 62.31 | 62.47 | 62.71 | 62.96 | 61.59 | 63.21 |
 | trigen | trigen_loop.vi_pm_deg | no row | 80.56 | 78.34 | 76.51 | 76.83 | 79.14 | 76.75 |
-| trigen | trigen_loop.servo_pm_deg | no row | 62.19 | 62.94 | 63.16 | 63.14 | 60.26 | 63.91 |
-| trigen | trigen.vtp_v | 0.54 to 0.96 V | 0.549 | 0.523 ✗ | 0.9276 | 0.8566 | 0.9207 | 0.5151 ✗ |
-| trigen | trigen.tri_mean_v | no row | 0.8729 | 0.904 | 0.9171 | 0.9082 | 0.8664 | 0.9563 |
-| trigen | trigen.slope_mismatch_pct | ≤ 2 % | 0.009584 | 0.04796 | 0.1679 | 0.4757 | 0.2048 | 0.01438 |
-| trigen | trigen.source_error_pct | no row | 3.079 | 4.1 | 1.839 | 6.039 | 3.606 | 1.898 |
-| trigen | trigen.clk_ok_fall_us | no row | 2.567 | 2.778 | 1.872 | 2.403 | 1.809 | 2.835 |
+| trigen | trigen_loop.servo_pm_deg | no row | 62.31 | 62.47 | 62.71 | 62.96 | 61.59 | 63.21 |
+| trigen | trigen.vtp_v | 0.54 to 0.96 V | 0.5704 | 0.5424 | 0.9587 | 0.8876 | 0.9577 | 0.5304 ✗ |
+| trigen | trigen.tri_mean_v | no row | 0.8995 | 0.9104 | 0.918 | 0.9224 | 0.8985 | 0.942 |
+| trigen | trigen.slope_mismatch_pct | ≤ 2 % | 0.06548 | 0.09556 | 0.07183 | 0.0543 | 0.01759 | 0.06539 |
+| trigen | trigen.source_error_pct | no row | 1.143 | 1.274 | 0.6039 | 1.271 | 1.384 | 0.5503 |
+| trigen | trigen.clk_ok_fall_us | no row | 2.393 | 2.58 | 1.813 | 2.099 | 1.694 | 2.752 |
 | cmp | cmp_delay.delay_ns | ≤ 15 ns | 13.15 | 13.53 | 8.219 | 10.18 | 13.96 | 9.695 |
 | cmp | cmp_delay.delay_rise_ns | no row | 8.481 | 5.871 | 5.179 | 3.609 | 8.995 | 5.275 |
 | cmp | cmp_delay.delay_fall_ns | no row | 13.15 | 13.53 | 8.219 | 10.18 | 13.96 | 9.695 |
@@ -48,9 +48,9 @@ A bench whose rows fix a condition runs at it, unless the crossing names that co
 
 | Bench | Netlist | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|---|
-| ota_loop | ota extracted, others schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 | ff_rc_high temp=85.0 |
-| bridge | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 vbat=3.6 | ff temp=-20.0 vbat=3.6 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 vbat=3.6 | ff_rc_high temp=85.0 vbat=3.6 |
-| vdda_good | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 | ff_rc_high temp=85.0 |
+| ota_loop | ota extracted, others schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 vbat=2.7 | ff temp=-20.0 vbat=5.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 vbat=2.7 | ff_rc_high temp=85.0 vbat=5.0 |
+| bridge | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 vbat=2.7 | ff temp=-20.0 vbat=5.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 vbat=2.7 | ff_rc_high temp=85.0 vbat=5.0 |
+| vdda_good | schematic | ss temp=-20.0 vbat=5.0 | ss temp=85.0 vbat=2.7 | ff temp=-20.0 vbat=5.0 | ff temp=85.0 vbat=2.7 vdd=1.71 | ss_rc_low temp=-20.0 vbat=2.7 | ff_rc_high temp=85.0 vbat=5.0 |
 | trigen_loop | schematic | ss temp=-20.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vdd=1.71 | ss_rc_low temp=-20.0 | ff_rc_high temp=85.0 |
 | trigen | schematic | ss temp=-20.0 | ss temp=85.0 | ff temp=-20.0 | ff temp=85.0 vdd=1.71 | ss_rc_low temp=-20.0 | ff_rc_high temp=85.0 |
 | cmp_delay | schematic | ss temp=-20.0 vdd=1.71 | ss temp=85.0 vdd=1.71 | ff temp=-20.0 vdd=1.71 | ff temp=85.0 vdd=1.71 | ss_rc_low temp=-20.0 vdd=1.71 | ff_rc_high temp=85.0 vdd=1.71 |
@@ -61,9 +61,7 @@ Causes are in doc/failures.md under each block. No block was changed for them.
 
 | Block | Crossing | Figure | Value | Limit |
 |---|---|---|---|---|
-| predrv, hbridge | ss_cold_5v0 | bridge.dead_fall_ns | 1.326 | 1.5 to 4 ns |
-| trigen | ss_hot | trigen.vtp_v | 0.523 | 0.54 to 0.96 V |
-| trigen | ff_rc_high | trigen.vtp_v | 0.5151 | 0.54 to 0.96 V |
+| trigen | ff_rc_high | trigen.vtp_v | 0.5304 | 0.54 to 0.96 V |
 
 ## Not run
 
