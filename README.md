@@ -38,7 +38,7 @@ Every figure below comes from one clean-clone run of `.ci/run` at commit 4c24662
 
 The THD of the tone runs reads higher than in the run before (0.07 % at tt in the clean-clone run at 71e6699), where each record began 20 µs after hand-over in place of 10 µs. A record that starts 10 µs after hand-over still holds some of the loop's settling; the figure is far inside its row, and the specification's THD row is judged on the model.
 
-The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). The planted fault with a servo filter capacitor 16 times too large reads 40 to 43° and fails trigen_pm.
+The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). The planted fault with a servo filter capacitor 16 times too large reads 38 to 39° at tt, ss and ff (`signoff sim` of trigen_loop on a patched copy, schematic, with the ramp source of now) and fails trigen_pm.
 
 ![receiver current over one 4 kHz period, and the integrator outputs against the triangle](doc/channel_tt.png)
 
@@ -66,7 +66,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
-The comparator's offset sigma, 4.0 to 6.1 mV over its input range (30 mismatch samples run by hand at tt), misses the architecture's 3 mV budget and stands in signoff/pending (cmp_offset); no specification row judges it directly. doc/crossings.md gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
+The comparator's offset sigma misses the architecture's 3 mV budget at each of the three rows of our own that hold it (cmp_offset_035, cmp_offset_090 and cmp_offset_145, 30 mismatch samples at tt), and they stand in signoff/pending. A folded cascode with one mirror in the signal path reached 2.05 mV but bent the triangle's ramp by 3.3 % at ss, 85 °C, so it was taken back (doc/failures.md, cmp). doc/crossings.md gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
 
 ## Operation
 
@@ -79,12 +79,12 @@ en low drops run at once, and so does clk_ok low, which trigen asserts within ab
 | File | Block |
 |---|---|
 | spice/bias.spice | VREF across Rref by an amplifier, mirrored to trigen, ota and both cmp |
-| spice/trigen.spice | ±I into Ctri switched by tri_clk, level servo, clock watchdog (clk_ok), precharge to VREF |
+| spice/trigen.spice | ±I into Ctri switched by tri_clk from low-voltage cascode sources, level servo, clock watchdog (clk_ok), precharge to VREF |
 | spice/ota.spice | fully differential two-stage OTA, NMOS folded cascode, class-AB output, CMFB; drawn by scripts/ota_layout.tcl |
 | spice/loopnet.spice | Rin, Rfb, capacitive T, Ccm, the hold path used during mute, integrator clamps |
 | spice/cmp.spice | continuous-time PWM comparator, used twice |
 | rtl/ctrl.sv | divide-by-two, enable synchroniser, mute pattern, hand-over, hold |
-| spice/predrv.spice | level shifter to VBAT, adaptive break-before-make, VDDA-good sensor |
+| spice/predrv.spice | level shifter to VBAT, adaptive break-before-make timed by VDDA-referenced currents, VDDA-good sensor |
 | spice/hbridge.spice | g5v0d10v5 half-bridge, 6 PMOS and 4 NMOS units |
 | spice/torrent_bridge.spice | the channel with its estimated wire loads |
 

@@ -61,6 +61,8 @@ Each entry gives what was seen, its cause and the fix now in the design.
 | ff, -20 °C | 1.80 / 1.77 / 2.12 ns | 1.75 / 1.89 / 2.22 ns |
 | ff, 85 °C | 1.92 / 1.89 / 2.24 ns | 1.89 / 2.00 / 2.41 ns |
 
+- **The start-up row gave no figure at ff once the pre-driver took its VDDA-referenced timing** (clean-clone CI run at f9abd95). After hand-over the output's per-period mean at ff (5.0 V, 85 °C) wobbles in pairs of opposite sign by up to 22 mV, so it never stays within the 20 mV band that the architecture sets for start-up. The same run with the pre-driver before that change (`signoff sim`, ff) wobbled by up to 20.0 mV and passed at 46 us only because its last ten periods stayed inside the band. The wobble is not explained yet. The row stands in signoff/pending, and the pre-driver keeps the new timing, which holds the dead time at both battery ends.
+
 ## Benches and measurement
 
 - **ota_loop read 35 degrees of CM margin at tt with bypass on.** With bypass=1 in the spice options the OTA's operating point settled with 16.5 mA of supply current at tt (and 18 mA at ff), in place of about 165 uA. ota_loop now turns bypass off before its operating point, which gives 164 uA and 81.1 degrees again.
@@ -218,3 +220,7 @@ The power deck at ss was then cut to 140 µs, which holds the three returns of t
 The first run returned at the same three times as the CI run, to the nanosecond, so one set-up gives one answer for one deck, and any other set-up moves the returns elsewhere. A run without returns over this stretch shows only that it missed these three. The saved nodes show one mechanism in all three. In a single step of 5.3 to 11.4 ns a comparator output began to switch (cmp_p rose at 108.93 µs, cmp_n fell at 115.23 and 137.82 µs), and in the same step sel fell from 1.71 V to 0.01 V while go and the clock stayed high and steady. With the clock high the master latch of sel is opaque, so the master flipped with no clock edge and no bridge edge in that step. In those steps the comparator's output moved by 1.7 V, 0.6 V and only 0.1 V, so at 137.82 µs the latch flipped while the logic that reads the comparator had barely moved, which no path through an opaque latch allows in the circuit. The truncation check accepted each of these steps, since the latch's nodes hold under 1 fF and a full swing of them stays under ngspice's charge floor (chgtol = 1e-14 C). With chgtol = 1e-15 the stretch ran clean, but at 1.8 times the Newton iterations, which CI's time cannot carry, and the earlier CI set with that floor still returned on other decks (Simulator set-ups tried, above). Bypass cuts the cost of each iteration (407 against 563 transient seconds for the same 116,000 iterations), not their number.
 
 The benches now run with bypass. ota_loop and ota_cm turn it off before each operating point, since with it the OTA's operating point can settle in a wrong state (Benches and measurement, above).
+
+### The clean-clone run at f9abd95
+
+The clean-clone CI run at f9abd95 (bypass, 40 minutes 50 seconds) returned to mute twice in 14 tone and clipping runs (the efficiency run at tt and the ripple run at ss, -20 °C), and its ripple run at tt, -20 °C read 3 bad periods with no return at all. There ctrl's divider flop missed one toggle at the clock edge at 245.00 µs, in a 0.38 ns step, so tri_clk stayed low for a whole clock period, tri ramped on down to 0.04 V, and outn made no edge for three carrier periods while the level servo brought tri back. A real flop toggles at every edge, so this is the same simulator state as the returns, in another latch of ctrl, and the switching row stands in signoff/pending with them.
