@@ -152,12 +152,14 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        ngspice on this machine's PATH is built with the Newton predictor; Debian's package is not,
        and with Gear and a 50 ns step ceiling it returns far less often. The benches now use that
        build and set (``make sim``), with the bypass of unchanged devices. It is not yet sound: the
-       clean-clone CI run at 4c24662 returned five times in 15 tone and clipping runs. A 140 us cut
-       of the power deck at ss repeats its three returns to the nanosecond and shows each as the
-       master latch of sel flipping while opaque, in the step where a comparator output starts to
-       switch (doc/failures.md, Bypass, and three returns taken apart), so the flip stays open.
-     - Rows mute_returns_efficiency, mute_returns_power and mute_returns_ripple (at most 0) on the
-       runs of each tone bench; pending (handover_flip) while they fail.
+       clean-clone CI run at f9abd95 returned to mute twice in 14 tone and clipping runs, and its
+       divider flop missed one toggle in a ripple run. A 140 us cut of the power deck at ss repeats
+       the returns of its CI run to the nanosecond and shows each as the master latch of sel
+       flipping while opaque, in the step where a comparator output starts to switch
+       (doc/failures.md, Bypass, and three returns taken apart), so the flip stays open.
+     - Rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and
+       mute_returns_clipping (at most 0) on the runs of each tone bench, and the switching row;
+       pending (handover_flip) while they fail.
    * - R10
      - A 400 us tone run costs 2,900 CPU seconds or more with runs side by side, and the whole CI
        took 104 of its 120 minutes before the extracted OTA, the model and the logic flow.
@@ -167,7 +169,9 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        tolerances and a 50 ns step ceiling in place of Gear with bypass and chgtol = 1e-15, the
        clipping bench at ss alone, its rows first among the rows of our own, and then the bypass
        of unchanged devices, which takes a quarter off each tone run with the same figures.
-     - ``.ci/run`` prints its elapsed time; the README gives each bench's CPU seconds.
+     - ``.ci/run`` prints its elapsed time (2,450 s at f9abd95 and 2,603 s at d86179b, 3,563 s at
+       4c24662 before bypass);
+       the README gives each bench's CPU seconds.
    * - R11
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
        periods, so a servo with about 21 degrees of margin reads 66 degrees.

@@ -17,26 +17,26 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit 4c24662, that is one `signoff run signoff/torrent_bridge.toml`. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. The benches ran on the simulator set-up below (Debian's ngspice, Gear, 50 ns step ceiling). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. The rows that are judged on the model wait for it.
+Every figure below comes from one clean-clone run of `.ci/run` at commit f9abd95, that is one `signoff run signoff/torrent_bridge.toml`. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. The benches ran on the simulator set-up below (Debian's ngspice, Gear, bypass, 50 ns step ceiling). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff. The rows that are judged on the model wait for it.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.05 dB | (tt only) | met |
-| pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 34.9 mW (ss, 3 returns to mute) | met |
-| pout_thd: THD at that power | ≤ 1 % | 0.19 % | 0.55 % (ss, 3 returns to mute) | met |
-| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.7 % | 87.4 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.441, 0.422 | 0.452 (ff, -20 °C) | met |
-| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0, 0 | 0 | met in every run |
-| offset: 10 mismatch samples | ≤ 20 mV | | 6.91 mV | met |
-| idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.72 mW | (tt only) | met |
-| startup: power-up, then en to settled output | ≤ 200 µs | 48.5 µs | 48.5 µs (ss) | met |
+| pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.28 % | 0.40 % (ss) | met |
+| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.5 % | 87.2 % (ff) | met |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.429, 0.414 | 0.439 (ff, -20 °C) | met |
+| switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 3, 0 | 3 (tt, -20 °C) | missed, pending: a missed toggle of ctrl's divider flop in simulation (handover_flip) |
+| offset: 10 mismatch samples | ≤ 20 mV | | 8.18 mV | met |
+| idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.75 mW | (tt only) | met |
+| startup: power-up, then en to settled output | ≤ 200 µs | 46.0 µs | no figure at ff (46.0 µs at ss) | missed, pending: the output's per-period mean wobbles by up to 22 mV at ff |
 | ota_pm: OTA loop in its network, extracted | ≥ 60° | 70.5° | 68.4° (ff) | met |
 | ota_cm_pm: CMFB loop, extracted | ≥ 45° | 79.5° | 77.4° (ff) | met |
-| trigen_pm: V-to-I loop and level servo | ≥ 45° | 63.1° | 62.2° (ss) | met |
+| trigen_pm: V-to-I loop and level servo | ≥ 45° | 62.6° | 62.3° (ss) | met |
 | agreement, thd, psrr | model rows | | | pending: model not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
 
-The THD of the tone runs reads higher than in the run before (0.07 % at tt in the clean-clone run at 71e6699), where each record began 20 µs after hand-over in place of 10 µs. A record that starts 10 µs after hand-over still holds some of the loop's settling; the figure is far inside its row, and the specification's THD row is judged on the model.
+Each tone record begins 10 µs after hand-over, so it still holds some of the loop's settling, and the THD of these runs (0.17 to 0.40 %) reads higher than in runs that waited 20 µs (0.07 % at tt in the clean-clone run at 71e6699). The figure is far inside its row, and the specification's THD row is judged on the model.
 
 The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). The planted fault with a servo filter capacitor 16 times too large reads 38 to 39° at tt, ss and ff (`signoff sim` of trigen_loop on a patched copy, schematic, with the ramp source of now) and fails trigen_pm.
 
@@ -49,20 +49,23 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 1.8e-7 mA (ff) | met |
-| clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.153 mA (ff) | met |
-| clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 0.92 µs (ss) | met |
-| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 1.024 V | | met |
-| mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.896 V | missed, pending |
+| clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.149 mA (ff) | met |
+| clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 2.57 µs (ss) | met |
+| mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 1.043 V | | met |
+| mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.922 V | met |
 | idle_switching: bad periods at idle | 0 | 0 | | met |
-| triangle_amplitude, -20 and 85 °C | 0.54 to 0.96 V | 0.70, 0.66 V | 0.523 V (ss, 85 °C) | missed, pending |
-| triangle_slope_match: up against down | ≤ 2 % | 0.09 % | 0.17 % (ff, -20 °C) | met |
-| triangle_slope_range: slope over 0.4 to 1.4 V | ≤ 2 % | 2.26, 2.61 % | 4.10 % (ss, 85 °C) | missed, pending |
-| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.38, 2.20 ns | 2.35, 2.18 ns | met |
+| triangle_amplitude, -20 and 85 °C | 0.54 to 0.96 V | 0.726, 0.685 V | 0.542 V (ss, 85 °C) and 0.959 V (ff, -20 °C) | met |
+| triangle_slope_match: up against down | ≤ 2 % | 0.04, 0.10 % | 0.11 % (ff, 85 °C) | met |
+| triangle_slope_range: slope over 0.4 to 1.4 V | ≤ 2 % | 1.11, 1.50 % | 1.50 % (tt, 85 °C) | met |
+| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.14, 2.19 ns | 1.89, 2.00 ns (ff) | met |
 | bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
+| dead_time_rise_battery, dead_time_fall_battery at 2.7 and 5.0 V | 1.5 to 4 ns | | 1.92, 1.89 ns (ff, 2.7 V) | met |
+| bridge_overlap_battery at 2.7 and 5.0 V | 0 ns | 0 | 0 | met |
 | cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.1 ns (ss) | met |
+| cmp_offset_035, _090, _145: offset sigma at 0.35, 0.9 and 1.45 V CM, 30 samples | ≤ 3 mV | 6.09, 4.02, 4.72 mV | | missed, pending |
 | ota_cm_range: gain over 0.90 to 1.60 V input CM, VDDA 1.71 V | ≤ 1 dB | | 0.33 dB (ss, 85 °C) | met |
 | clip_recovery: 4 kHz at twice full scale, 2.7 V (ss) | ≤ 10 µs | 12.5 µs by hand | 22.5 µs (ss) | missed, pending |
-| mute_returns_efficiency, _power, _ripple, _clipping | 0 | 0, 0, 0 and 0 | 3 (power, ss) | missed, pending for efficiency, power and ripple: one return each in the efficiency run at ss and the ripple run at ss, -20 °C, three in the power run at ss |
+| mute_returns_efficiency, _power, _ripple, _clipping | 0 | 1, 0, 0 (clipping at ss only) | 1 (efficiency, tt; ripple, ss, -20 °C) | missed, pending for efficiency and ripple |
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
@@ -70,9 +73,9 @@ The comparator's offset sigma misses the architecture's 3 mV budget at each of t
 
 ## Operation
 
-While en is low trigen holds tri at VREF. When en rises, bias and trigen start and the triangle runs centred in its window, so clk_ok rises. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 16 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 16 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
-en low drops run at once, and so does clk_ok low, which trigen asserts within about 2 µs of a stopped clock. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
+en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
 ## Blocks
 
@@ -109,27 +112,28 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a return is rare but not gone: the clean-clone CI run returned five times in 15 tone and clipping runs, three of them in the power run at ss, and none of them left a bad carrier period in a ripple run. It stands in signoff/pending (handover_flip), with the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state is rare but not gone. The clean-clone CI run returned to mute twice in 14 tone and clipping runs, and in its ripple run at tt, -20 °C ctrl's divider flop missed one toggle, which left 3 bad carrier periods. Runs of one deck repeat their returns to the nanosecond, and those taken apart with saved nodes were a latch of ctrl flipping in the step where a comparator output starts to switch (doc/failures.md). It stands in signoff/pending (handover_flip), with the switching row and the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
 
-Each tone record is the mute (16 carrier periods, hand-over at about 48 µs after t = 0), 10 µs of settling after hand-over (the start-up bench settles 1 to 6 µs after it) and one 4 kHz period, with the tone starting as the mute ends, so the tone benches run 325 µs. Offset and idle take 20 carrier periods after the same settling, 118 µs in all, and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 115 µs.
+Each tone record is the mute (16 carrier periods, hand-over 45 µs after t = 0), 10 µs of settling after hand-over (the start-up bench settles 2.5 µs after it) and one 4 kHz period, with the tone starting as the mute ends, so the tone benches run 325 µs. Offset and idle take 20 carrier periods after the same settling, 118 µs in all, and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 115 µs.
 
-The clean-clone run of `.ci/run` at commit 4c24662 took 3,563 s (59 minutes) on 8 cores, over the 45-minute budget (sim_rate in signoff/pending); the spec check of `signoff run` took 3,376 s and its fault runs 144 s. The clipping run started last and ran alone for its last 12 minutes, so its rows now come first among the rows of our own. The run before it, at 71e6699 with 20 µs of settling and with hand runs beside it, took 57 minutes. Its runs, in seconds of one core each (every run is one ngspice process on one thread, eight side by side, timed from the file times of its run folder):
+The clean-clone run of `.ci/run` at commit f9abd95 took 2,450 s (40 minutes 50 seconds) on 8 cores, within the 45-minute budget and above the specification's aim of 30 minutes; the spec check of `signoff run` took 2,309 s and its fault runs 103 s. The clean-clone run at d86179b, which changed only pending and documents, gave the same figures item for item and took 2,603 s (43 minutes 23 seconds), so the margin to the budget is a few minutes. Bypass took a quarter off each tone run, against 3,563 s (59 minutes) at 4c24662 without it. The clipping run still starts only once every run of the locked rows has started, 31 minutes in, and was the last run to end. Its runs, in seconds of one core each (every run is one ngspice process on one thread, eight side by side, timed from the file times of its run folder):
 
 | Bench | Runs | Seconds, all runs | Longest run |
 |---|---|---|---|
-| ripple | 6 | 7,965 | 1,906 (ff_temp_-20_vbat_5.0) |
-| offset | 10 | 3,675 | 481 (tt_sample_2) |
-| power | 3 | 3,364 | 1,203 (ss_vbat_2.7) |
-| efficiency | 3 | 3,300 | 1,186 (tt_vbat_3.6) |
-| startup | 4 | 1,118 | 288 (ff) |
-| clipping | 1 | 767 | 767 (ss_vbat_2.7) |
-| clkstop | 2 | 510 | 258 (ff) |
-| trigen_loop | 3 | 354 | 129 (ff) |
-| idle | 1 | 353 | 353 (tt_vbat_3.6) |
-| trigen | 6 | 154 | 26 (ff_temp_-20) |
-| bridge | 3 | 125 | 43 (ss_vbat_3.6) |
-| cmp_delay | 3 | 94 | 33 (ss_vdd_1.71) |
-| sequence | 2 | 54 | 27 (ff_vbat_5.0) |
-| ota_cm | 6 | 28 | 5 (tt_temp_-20_vdd_1.71) |
-| ota_loop | 3 | 2 | 1 (ff) |
-| all | 56 | 21,863 | |
+| ripple | 6 | 6,492 | 1,430 (ff_temp_-20_vbat_5.0) |
+| offset | 10 | 2,730 | 305 (tt_sample_3) |
+| efficiency | 3 | 2,325 | 809 (tt_vbat_3.6) |
+| power | 3 | 2,274 | 803 (ss_vbat_2.7) |
+| startup | 4 | 827 | 223 (tt) |
+| clipping | 1 | 464 | 464 (ss_vbat_2.7) |
+| cmp_offset | 30 | 416 | 15 (tt_sample_14) |
+| clkstop | 2 | 319 | 172 (ff) |
+| trigen_loop | 3 | 314 | 106 (tt) |
+| bridge | 9 | 289 | 33 (tt_vbat_2.7) |
+| idle | 1 | 259 | 259 (tt_vbat_3.6) |
+| trigen | 6 | 112 | 19 (ff_temp_85) |
+| cmp_delay | 3 | 76 | 26 (ff_vdd_1.71) |
+| sequence | 2 | 38 | 21 (ss_vbat_5.0) |
+| ota_cm | 6 | 23 | 4 (ff_temp_-20_vdd_1.71) |
+| ota_loop | 3 | 2 | 1 (ss) |
+| all | 92 | 16,960 | |
