@@ -11,9 +11,9 @@ rrf vrs vref 10k
 
 * bias, with the other outputs loaded as in the channel
 xbias vdda 0 en vref iota itri icmp_p icmp_n bias
-xtl itri itri 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xol iota iota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=7.9 ps=7.9
-xnl icmp_n icmp_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=7.9 ps=7.9
+xtl itri itri 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as trigen's reference diode
+xol iota iota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=7.9 ps=7.9 $ a diode as the OTA's bias input
+xnl icmp_n icmp_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=7.9 ps=7.9 $ as the other comparator's xnb
 
 * differential ramp of 2*swing about cm through 1 kohm on each side: slow up and down, then fast
 .param t1=1u t2=3u t3=5u t4=6u

@@ -67,6 +67,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 - **ota_loop read 35 degrees of CM margin at tt with bypass on.** With bypass=1 in the spice options the OTA's operating point settled with 16.5 mA of supply current at tt (and 18 mA at ff), in place of about 165 uA. ota_loop now turns bypass off before its operating point, which gives 164 uA and 81.1 degrees again.
 - **ota_cm read 119 to 126 dB of gain deviation once the benches ran with bypass.** The deck turned bypass off once, before its sweep, but each `reset` in the sweep brings back the deck's options, so every operating point after the first settled with bypass on, in the wrong state that ota_loop once showed. The deck now turns bypass off after each `reset`, and reads 0.33 dB again at ss (`signoff sim`, tt and ss).
+- **make crossings refused four bridge runs once the bench had rows at 2.7 and 5.0 V.** A crossing that did not name its battery took the rows' own, so the bridge bench ran at three batteries there and printed three lines of figures where one was expected. Each crossing now names the battery of its conditions, and the bridge bench runs once per crossing.
 - **CI ran out of time on a slower machine.** There the channel simulated at about 3.9 CPU seconds per microsecond alone (the first 60 us of the ripple bench at tt took 232 s), and slower with eight runs side by side, so the 420 and 540 us records passed signoff's 30 minutes a run and CI stopped after 98 minutes. The tone now starts at 100 us, after hand-over, so that ctrl does not wait for a zero crossing of a full-scale tone, and each record ends 290 us after it (400 us in all, from 420 and 540); start-up runs for 160 us. The long benches have 60 minutes a run.
 - **Shoot-through read 14.6 pC with no overlap.** The product of the two supply currents counted the charge of the off device's output capacitance. The bridge bench now counts only while both gates are past their thresholds.
 - **Bridge Ron read wrong at ss.** 10 mA through a 100 um PMOS left the linear region. The bench now uses 50 mA through the whole bridge.
