@@ -388,13 +388,14 @@ device_row mirrors psub agnd [list \
 ] 0.6
 channel
 
-# input pair: ABBA ABBA ABBA on one diffusion, drains at both ends, a dummy beyond each
+# input pair: two diffusions, ABBAAB and its mirror BAABBA, a dummy beyond each
+# Each diffusion ends in one Minp and one Minn finger, each with its drain outermost, so both
+# devices share the edge stress and the outer drain junctions as well as the centroid.
 set nlvt sky130_fd_pr__nfet_01v8_lvt
-set pair_gates {inp inn inn inp inp inn inn inp inp inn inn inp}
-set pair_strips {fold_p tail fold_n tail fold_p tail fold_n tail fold_p tail fold_n tail fold_p}
 device_row pair psub agnd [list \
     [list fet $nlvt 10 1 1 agnd agnd agnd] \
-    [list array $nlvt 10 1 $pair_strips $pair_gates] \
+    [list array $nlvt 10 1 {fold_p tail fold_n tail fold_p tail fold_n} {inp inn inn inp inp inn}] \
+    [list array $nlvt 10 1 {fold_n tail fold_p tail fold_n tail fold_p} {inn inp inp inn inn inp}] \
     [list fet $nlvt 10 1 1 agnd agnd agnd] \
 ] 0.6
 channel
@@ -452,12 +453,13 @@ device_row outputs_p nwell vdda [list \
 ] 0.6
 channel
 
-# common-mode error pair: ABBA ABBA, drains at both ends
-set cm_gates {cm_sense vcm vcm cm_sense cm_sense vcm vcm cm_sense}
-set cm_strips {cm_ctrl cm_tail cm_dump cm_tail cm_ctrl cm_tail cm_dump cm_tail cm_ctrl}
+# common-mode error pair: AABB and its mirror BBAA, drains inside, tail at every end
+set cm_pair {cm_tail cm_ctrl cm_tail cm_dump cm_tail}
+set cm_mirror {cm_tail cm_dump cm_tail cm_ctrl cm_tail}
 device_row cm_pair nwell vdda [list \
     [list fet $plvt 10 0.5 1 vdda vdda vdda] \
-    [list array $plvt 10 0.5 $cm_strips $cm_gates] \
+    [list array $plvt 10 0.5 $cm_pair {cm_sense cm_sense vcm vcm}] \
+    [list array $plvt 10 0.5 $cm_mirror {vcm vcm cm_sense cm_sense}] \
     [list fet $plvt 10 0.5 1 vdda vdda vdda] \
 ] 0.6
 channel
