@@ -12,6 +12,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Metal3 below the minimum area (met3.6) at the capacitor top-plate vias.** The via3 landing was 0.4 um square (0.16 um²). It is now 0.5 um square.
 - **LVS refused the schematic.** The estimated wire loads in spice/ota.spice are ideal capacitors, which can't be drawn. LVS now compares build/ota/ota.spice, which make writes from spice/ota.spice without them.
 - **ota_pm_extracted failed with "loopnet has no layout yet".** Listing the feedback network as a cell without a layout kept the row on the schematic. The network now reaches the bench through `[spice] include` in signoff/ota.toml, and only the OTA is a cell there.
+- **Both ends of the input pair's diffusion were Minp.** The pair was ABBA ABBA ABBA on one diffusion with its dummies on diffusions of their own, so Minp alone took the edge stress and fold_p both outer drain junctions. The extracted netlist of `make core` at e1db793 showed 11.6 um² of drain on fold_p against 8.7 um² on fold_n, and the CMFB pair (ABBA ABBA) had cm_ctrl on both ends in the same way. The edge stress itself cannot be seen there, because Magic extracts no sa or sb. Dummy gates on the same diffusion were considered and not drawn, since a dummy beside a fold_p strip either stays on fold_p or leaks into it. The input pair is now ABBAAB and BAABBA on two diffusions, and the CMFB pair AABB and BBAA, which keeps the common centroid and gives each device two edge fingers and equal drain junctions (11.6 um² on fold_p and on fold_n). `make core` at 47c0abc passes (DRC clean in Magic and KLayout, LVS match) with ota_pm_extracted at 70.5, 71.4 and 68.4 degrees at tt, ss and ff on the extracted layout (70.5, 71.5 and 68.4 before).
 
 ## loopnet
 

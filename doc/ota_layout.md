@@ -11,12 +11,12 @@ The block is one column of rows, 85 um by 327 um. Each row of devices sits on on
 | Row | Devices, left to right |
 |---|---|
 | NMOS mirrors | dummy, Msinkp, Mctrlp, Mtail1, Mbiasc, Mbiasp, Mcmctrl, Mbias, Mcmdump, Mstackp, Mcmbias, Mtail2, Mctrln, Msinkn, dummy |
-| input pair | dummy, Minp and Minn as one 12-finger diffusion, dummy |
+| input pair | dummy, Minp and Minn as two 6-finger diffusions, dummy |
 | class-AB NMOS | dummy, Moutnp, Mfloatnp, Mdn2, Mdn1, Mfloatnn, Moutnn, dummy |
 | PMOS mirrors | dummy, Mfoldp1, Mfoldn1, Mstackn, Mrefp, Mcascref, Mfoldn2, Mfoldp2, Mcmbiasref, Mcmtail, dummy |
 | cascodes and class-AB PMOS | dummy, Mcascp, Mfloatpp, Mdp2, Mfloatpn, Mcascn, dummy |
 | PMOS outputs | dummy, Moutpp, Mdp1, Moutpn, dummy |
-| CMFB pair | dummy, Mcmsense and Mcmref as one 8-finger diffusion, dummy |
+| CMFB pair | dummy, Mcmsense and Mcmref as two 4-finger diffusions, dummy |
 | resistors, p side | dummy, Rsensep, Rcpp, Rcnp, dummy |
 | resistors, n side | dummy, Rsensen, Rcpn, Rcnn, dummy |
 | capacitors, p side | Ccpp, Csensep, Ccnp |
@@ -26,12 +26,20 @@ Above every row runs a routing channel with one horizontal metal2 trunk for each
 
 ## Matching
 
-- The input pair is one diffusion of 12 fingers of 10 um by 1 um in the order ABBA ABBA ABBA (A is Minp), so both devices share one centroid. The drains of the outer fingers face the dummies, and the tail is on every other strip.
-- The CMFB pair (Mcmsense, Mcmref) is drawn the same way, ABBA ABBA on one 8-finger diffusion.
+- The input pair is two diffusions of six fingers of 10 um by 1 um side by side, in the order ABBAAB and BAABBA (A is Minp). The tail is on every other strip, and both devices share one centroid.
+- The CMFB pair (Mcmsense, Mcmref) is two diffusions of four fingers, AABB and BBAA. Each drain strip is shared by two fingers of one device, so the tail takes every outer strip.
 - In the mirror rows, the reference device sits in the middle with its copies placed in mirror pairs around it: Mbias between the tail halves and the sinks, Mrefp between the fold sources, which are placed ABBA (Mfoldp1, Mfoldn1, Mfoldn2, Mfoldp2).
 - The class-AB stacks keep each replica beside the devices it copies: Mdn2 and Mdn1 between the two floating NMOS with the output NMOS outside them, Mdp2 between the two floating PMOS, and Mdp1 between the two output PMOS.
 - Every matched row ends in a dummy of the same size on each side, with gate, drain and source on the row's supply, so LVS drops it.
 - The resistor rows are 50 um segments of w = 1 um, with a dummy at each end. The p side and the n side are drawn as two rows in the same order, as are the capacitor rows (Miller capacitors at the ends, the sense capacitor in the middle).
+
+### Diffusion edges
+
+Each diffusion of both pairs ends in a finger of one device on one side and of the other device on the other side, and reads the same from either end with A and B exchanged. Every finger of Minp therefore has a finger of Minn at the same distance from a diffusion edge, and each device has two edge fingers. In the input pair both outer strips of a diffusion are drains, one fold_p and one fold_n, so the outer drain junctions are shared equally as well. In the CMFB pair the outer strips all belong to the common tail. Half of each device's fingers have their drain on the left and half on the right, so a tilt of the implants cancels too.
+
+The first layout had the input pair as ABBA ABBA ABBA on one diffusion. Both of its end fingers were Minp, with fold_p on both outer strips, so Minp alone took the edge stress and fold_p the outer junctions (the CMFB pair had the same fault in ABBA ABBA). Moving the dummies' gates onto that diffusion would not have mended the junctions. A dummy finger beside a fold_p strip is either shorted on fold_p, which leaves the outer junction on fold_p, or runs from fold_p to agnd, which leaks into fold_p alone. Neither pair can share both its centroid and its edges on a single diffusion, which is why each is split into two.
+
+Magic's extraction writes ad, as, pd and ps for every finger, so the junctions can be checked in the extracted netlist. There Minp puts 11.6 um² and 82.3 um of drain junction on fold_p and Minn the same on fold_n, where the first layout gave fold_p 11.6 um² and fold_n 8.7 um². The CMFB pair's drains read 5.8 um² each, against 8.7 um² on cm_ctrl and 5.8 um² on cm_dump before. The kit's models carry the BSIM4 stress terms, but these act only through each finger's sa and sb, which Magic does not extract. The extracted netlist therefore simulates no edge stress and no well proximity at all, and their balance rests on the symmetry of the drawing.
 
 ## Sizes as drawn
 
@@ -45,9 +53,9 @@ From `make core` (`signoff run signoff/ota.toml`, SIGNOFF PASS). Every figure be
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ota_pm_extracted (deg, at least 60) | 70.6 | 71.5 | 68.4 |
+| ota_pm_extracted (deg, at least 60) | 70.5 | 71.4 | 68.4 |
 | loop crossover (MHz) | 7.17 | 6.84 | 7.27 |
-| GBW (MHz) | 16.9 | 16.2 | 16.6 |
+| GBW (MHz) | 16.8 | 16.2 | 16.6 |
 | A0 (dB) | 89.5 | 91.2 | 85.4 |
 | CMFB phase margin (deg) | 79.6 | 81.3 | 77.4 |
 | supply current (uA) | 164 | 143 | 185 |
@@ -57,8 +65,8 @@ From `make core` (`signoff run signoff/ota.toml`, SIGNOFF PASS). Every figure be
 | DRC, Magic full rules and KLayout deck | 0 errors |
 | LVS | 52 devices (parallel fingers merged) and 8 ports match |
 | area (bounding box) | 27,888 um² |
-| wiring capacitance | 1,361 fF |
+| wiring capacitance | 1,381 fF |
 
 ## Planted fault
 
-tests/faults/ota_pair_gate.patch moves the gate of the fourth finger of the input pair from inp to inn in the script, a slip in the finger order that leaves a clean DRC. signoff/ota.toml rebuilds the layout with it (`make -B ota-layout`) and expects LVS to fail, which it does: the layout then holds five fingers of Minp and seven of Minn.
+tests/faults/ota_pair_gate.patch moves the gate of the fourth finger of the ABBAAB diffusion from inp to inn in the script, a slip in the finger order that leaves a clean DRC. signoff/ota.toml rebuilds the layout with it (`make -B ota-layout`) and expects LVS to fail, which it does: the layout then holds five fingers of Minp and one finger from inn into fold_p, which the schematic does not have.
