@@ -2,8 +2,9 @@
 // tri_clk is clk divided by two and sets the triangle's direction (high = rising). While muted,
 // both bridges get the pattern that the comparators would give at zero input, which toggles in the
 // middle of each ramp, so the bridge common mode sits at VBAT/2 and the integrator inputs reach their
-// operating point. After 16 carrier periods pwm is handed to the comparators at a triangle vertex
-// where both comparators agree with the pattern, and hold releases the integrator at the same edge.
+// operating point. After 12 carrier periods pwm is handed to the comparators at a triangle vertex
+// where both comparators agreed with the pattern one vertex before, and hold releases the
+// integrator at the same edge. From then on only the divider is clocked.
 module ctrl (
     input  logic clk,
     input  logic en,
@@ -16,22 +17,26 @@ module ctrl (
     output logic run,
     output logic hold
 );
-    // Mute length, 32 clocks = 16 carrier periods = 40 us. It must let the OTA input common mode
+    // Mute length, 24 clocks = 12 carrier periods = 30 us. It must let the OTA input common mode
     // climb from 2/3 of the input CM (bridges low before en) to its operating point through
-    // Rin || Rfb = 167 kohm into Ccm and the T network, about 54 pF, a time constant of 9 us: 40 us is
-    // 4.4 of them, which leaves 7 mV of a 0.6 V step. The hold resistors zero the integrator with a
-    // 10 us time constant in the same time. Each carrier period more costs every channel run of CI
-    // 2.5 us of simulation.
-    localparam int MuteClocks = 32;
+    // Rin || Rfb = 167 kohm into Ccm and the T network, about 54 pF, a time constant of 9 us: 30 us is
+    // 3.3 of them, which leaves 22 mV of a 0.6 V step, well inside the OTA's input range. The hold
+    // resistors zero the integrator with a 10 us time constant in the same time. Each carrier period
+    // more costs every channel run of CI 2.5 us of simulation.
+    localparam int MuteClocks = 24;
+    localparam int CountBits = $clog2(MuteClocks + 1);
 
     logic enabled;
     logic [1:0] sync;
     logic go;
     logic pattern_q;
     logic pattern;
-    logic [5:0] count;
+    logic [CountBits-1:0] count;
     logic done;
+    logic agree;
+    logic agree_q;
     logic sel;
+    logic mute_clk;
 
     assign enabled = en & clk_ok;
 
@@ -40,32 +45,43 @@ module ctrl (
         if (!en) tri_clk <= 1'b0;
         else tri_clk <= ~tri_clk;
 
+    // Clock of everything but the divider, stopped once hand-over is done. A reset of go clears
+    // sel asynchronously, which opens the gate again before the synchroniser needs its clock.
+    sky130_fd_sc_hd__dlclkp_1 mute_gate (.CLK(clk), .GATE(~sel), .GCLK(mute_clk));
+
     // mid-ramp copy of tri_clk
-    always_ff @(negedge clk or negedge en)
+    always_ff @(negedge mute_clk or negedge en)
         if (!en) pattern_q <= 1'b0;
         else pattern_q <= tri_clk;
 
     assign pattern = ~pattern_q;
 
     // reset synchroniser
-    always_ff @(posedge clk or negedge enabled)
+    always_ff @(posedge mute_clk or negedge enabled)
         if (!enabled) sync <= 2'b00;
         else sync <= {sync[0], 1'b1};
 
     assign go = sync[1];
 
     // mute counter, stops once done
-    assign done = count == 6'(MuteClocks);
+    assign done = count == CountBits'(MuteClocks);
 
-    always_ff @(posedge clk or negedge go)
+    always_ff @(posedge mute_clk or negedge go)
         if (!go) count <= '0;
-        else if (!done) count <= count + 6'd1;
+        else if (!done) count <= count + 1'b1;
 
-    // Hand-over samples the comparators directly at the triangle vertex, where neither can be
-    // switching, so no synchroniser stage (and its extra period of delay) is put in front.
-    always_ff @(posedge clk or negedge go)
+    // With a signal present during mute an integrator output can sit at a vertex level, so a
+    // comparator edge can fall on the sampling edge. The agreement is therefore sampled into
+    // agree_q and used one vertex later, after a whole clock period to resolve.
+    assign agree = cmp_p == pattern && cmp_n == pattern;
+
+    always_ff @(posedge mute_clk or negedge go)
+        if (!go) agree_q <= 1'b0;
+        else agree_q <= agree;
+
+    always_ff @(posedge mute_clk or negedge go)
         if (!go) sel <= 1'b0;
-        else if (done && cmp_p == pattern && cmp_n == pattern) sel <= 1'b1;
+        else if (done && agree_q) sel <= 1'b1;
 
     assign pwm_p = sel ? cmp_p : pattern;
     assign pwm_n = sel ? cmp_n : pattern;
