@@ -31,9 +31,9 @@ Ven en_src 0 pulse(0 {vdd} {t_en} 2n 2n 1 2)
 Ren en_src en 1k
 
 * input from 1 kohm sources
-* The tone starts from zero at t_tone, as the mute ends (hand-over comes about 48 us after t = 0),
-* as audio follows enable in use. With a full-scale tone present during mute, ctrl waits for a zero
-* crossing to hand over, up to 125 us more of simulation for every run.
+* The tone starts from zero at t_tone, just after hand-over (35 us after t = 0), as audio follows
+* enable in use, and each tone record begins 25 us after it. With a full-scale tone present during
+* mute, ctrl waits for a zero crossing to hand over, up to 125 us more of simulation for every run.
 Vinp inp_src 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 0)
 Rinp inp_src inp 1k
 Vinn inn_src 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 180)

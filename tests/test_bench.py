@@ -7,7 +7,7 @@ from torrentmeas import bench, raw
 VBAT = 3.6
 
 
-def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6):
+def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6, tone_at=0.0, cmp_shift=None):
     base = bd_channel(0.45, tone=4e3, depth=depth, step=5e-9, periods=periods)
     time = base["time"]
     # mute for the first 10 us (or until handover), then hand-over
@@ -19,13 +19,19 @@ def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_ba
     if settle_at is not None:
         # the offset decays to nothing at settle_at, so the output settles there
         outp = np.where(time < settle_at, outp, VBAT * base["outp"])
+    # the input tone starts from zero at tone_at
+    tone = np.sin(2 * np.pi * 4e3 * (time - tone_at)) * (time >= tone_at)
     vectors = {"time": time, "v(xdut.tri_clk)": 1.8 * base["tri_clk"], "v(xdut.hold)": hold, "v(xdut.tri)": base["tri"],
                "v(xdut.vop)": base["vop"], "v(xdut.von)": base["von"], "v(outp)": outp, "v(outn)": outn,
                "v(vbat)": np.full_like(time, VBAT), "i(vbat_src)": np.full_like(time, -battery_ma),
                "v(vdda)": np.full_like(time, 1.8), "i(vdda_src)": np.full_like(time, -vdda_ma),
-               "i(vsense)": (outp - outn) / 32.0, "v(inp)": 0.9 + 0.1 * np.sin(2 * np.pi * 4e3 * time),
-               "v(inn)": 0.9 - 0.1 * np.sin(2 * np.pi * 4e3 * time), "v(en)": np.where(time < 1e-6, 0.0, 1.8),
-               "v(xdut.vip)": np.where(time < 30e-6, 1.0, 1.2), "v(xdut.vin)": np.full_like(time, 1.1)}
+               "i(vsense)": (outp - outn) / 32.0, "v(inp)": 0.9 + 0.1 * tone, "v(inn)": 0.9 - 0.1 * tone, "v(en)": np.where(time < 1e-6, 0.0, 1.8),
+               "v(xdut.vip)": np.where(time < 30e-6, 1.0, 1.2), "v(xdut.vin)": np.full_like(time, 1.1),
+               "v(clk)": 1.8 * ((time * 800e3) % 1.0 < 0.5), "v(xdut.cmp_p)": 1.8 * base["outp"], "v(xdut.cmp_n)": 1.8 * base["outn"]}
+    if cmp_shift is not None:
+        # cmp_p, high after the vertex at 20 us, falls cmp_shift after that rising clock edge
+        moved = (time >= 20e-6 + cmp_shift) & (time < 20.3e-6)
+        vectors["v(xdut.cmp_p)"] = np.where(moved, 0.0, vectors["v(xdut.cmp_p)"])
     raw.write(path, vectors)
     return path
 
@@ -84,6 +90,14 @@ def test_ripple_of_a_long_enough_run(tmp_path, capsys, supplies):
     assert found["bad_periods"] == 0
 
 
+@pytest.mark.parametrize("tone_at, start_us", [(0.0, 25.0), (30e-6, 55.0)])
+def test_record_waits_for_the_tone_to_settle(tmp_path, capsys, supplies, tone_at, start_us):
+    # hand-over at 10 us: the record starts 25 us after the tone does, never 10 us after hand-over
+    path = channel_raw(tmp_path / "channel.raw", periods=1.3, tone_at=tone_at)
+    assert bench.main(["power", "--raw", str(path)]) == 0
+    assert figures(capsys)["record_start_us"] == pytest.approx(start_us, abs=0.02)
+
+
 def test_truncated_raw_fails(tmp_path, capsys, supplies):
     path = channel_raw(tmp_path / "channel.raw")
     path.write_bytes(path.read_bytes()[:-100])
@@ -135,6 +149,16 @@ def test_startup_counts_from_en_to_the_settled_period(tmp_path, capsys, supplies
     assert found["settle_us"] == pytest.approx(41.5, abs=0.01)
     assert found["handover_us"] == pytest.approx(24.0, abs=0.01)
     assert found["mute_cm_min_v"] == pytest.approx(1.05, abs=1e-6)
+    # at zero input the comparators switch in mid-ramp, half a clock period from each sampling edge
+    assert found["sample_margin_ns"] == pytest.approx(625.0, abs=6.0)
+
+
+def test_sample_margin_finds_an_edge_near_the_clock(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6, cmp_shift=10e-9)
+    assert bench.main(["startup", "--raw", str(path)]) == 0
+    # each edge of the synthetic run lands within 5 ns of its ideal time on the run's 5 ns grid,
+    # where the clock's falling edges would read 615 ns
+    assert figures(capsys)["sample_margin_ns"] == pytest.approx(10.0, abs=6.0)
 
 
 def test_startup_fails_when_mute_ends_early(tmp_path, capsys, supplies):

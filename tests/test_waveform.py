@@ -60,3 +60,27 @@ def test_mean_window():
 def test_backwards_time_fails():
     with pytest.raises(MeasureError):
         waveform.check([0, 2, 1], [0, 0, 0])
+
+
+@pytest.mark.parametrize("start, sign", [(50e-6, 1.0), (50e-6, -1.0), (12.5e-6, 1.0)])
+def test_tone_start_of_a_sine_from_zero(start, sign):
+    time = np.arange(0, 200e-6, 10e-9)
+    tone = sign * 0.75 * np.sin(2 * np.pi * 4e3 * (time - start)) * (time >= start)
+    assert waveform.tone_start(time, tone, 4e3) == pytest.approx(start, abs=20e-9)
+
+
+def test_tone_start_uses_the_tone_frequency():
+    # read as a 2 kHz tone, the same waveform would seem to start about 4 us early
+    time = np.arange(0, 200e-6, 10e-9)
+    tone = 0.75 * np.sin(2 * np.pi * 4e3 * (time - 50e-6)) * (time >= 50e-6)
+    assert waveform.tone_start(time, tone, 2e3) == pytest.approx(50e-6 - 3.99e-6, abs=0.05e-6)
+
+
+def test_tone_start_needs_a_tone_and_a_quiet_start():
+    time = np.arange(0, 200e-6, 10e-9)
+    with pytest.raises(MeasureError, match="no tone"):
+        waveform.tone_start(time, 1e-4 * np.sin(2 * np.pi * 4e3 * time), 4e3)
+    with pytest.raises(MeasureError, match="first point"):
+        waveform.tone_start(time, 0.75 * np.cos(2 * np.pi * 4e3 * time), 4e3)
+    with pytest.raises(MeasureError):
+        waveform.tone_start(time[:1], time[:1], 4e3)

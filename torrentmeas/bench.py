@@ -14,6 +14,7 @@ from .waveform import MeasureError
 
 LOAD_OHMS = 32.0
 SETTLE = 10e-6
+TONE_SETTLE = 25e-6
 GAIN = 2.0
 FULL_SCALE_OUT = 1.5
 
@@ -57,13 +58,21 @@ class Channel:
         rises = self.logic_edges("xdut.hold")[0]
         return int(np.count_nonzero(rises > self.handover()))
 
-    def sequence_figures(self):
-        """When hand-over came, and how often the run fell back to mute after it."""
-        return {"handover_at_us": self.handover() * 1e6, "mute_returns": self.mute_returns()}
+    def sequence_figures(self, start=None):
+        """When hand-over came, how often the run fell back to mute after it, and where the record began."""
+        figures = {"handover_at_us": self.handover() * 1e6, "mute_returns": self.mute_returns()}
+        if start is not None:
+            figures["record_start_us"] = start * 1e6
+        return figures
+
+    def tone_start(self, tone):
+        """When the input tone starts from zero, from the input difference."""
+        return waveform.tone_start(self.time, self["inp"] - self["inn"], tone)
 
     def record(self, tone, periods=1):
-        """Start and stop of whole tone periods after hand-over and settling."""
-        start = self.handover() + SETTLE
+        """Start and stop of whole tone periods once the loop has settled after hand-over and after
+        the tone's own start, whichever comes later."""
+        start = max(self.handover() + SETTLE, self.tone_start(tone) + TONE_SETTLE)
         stop = start + periods / tone
         if stop > self.time[-1] * (1 + 1e-9):
             raise MeasureError(f"the run ends at {self.time[-1] * 1e6:.1f} us, before the record ends at {stop * 1e6:.1f} us")
@@ -97,13 +106,13 @@ def efficiency(channel, tone):
     load = power.load_power(current[0], LOAD_OHMS)
     battery, analog = channel.supply_power(start, stop)
     return {"pload_mw": load * 1e3, "eff_pct": 100 * load / (battery + analog), "gain_db": 20 * np.log10(output / source),
-            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current), **channel.sequence_figures()}
+            "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "thd_pct": 100 * spectrum.thd(current), **channel.sequence_figures(start)}
 
 
 def output_power(channel, tone):
     start, stop, current = tone_figures(channel, tone)
     bad, periods = channel.bad_periods(start, stop)
-    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad, **channel.sequence_figures()}
+    return {"pout_mw": power.load_power(current[0], LOAD_OHMS) * 1e3, "thd_pct": 100 * spectrum.thd(current), "bad_periods": bad, **channel.sequence_figures(start)}
 
 
 def slope(channel, tone):
@@ -114,10 +123,16 @@ def slope(channel, tone):
     clock = np.concatenate(channel.logic_edges("xdut.tri_clk"))
     tops = ripple.vertices(time, channel["xdut.tri"], clock)
     cuts = np.concatenate([*outp, *outn, tops])
-    worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], [(channel["xdut.vop"], np.concatenate(outp)),
-                                                                    (channel["xdut.von"], np.concatenate(outn))], cuts, start, stop)
+    outputs = [(channel["xdut.vop"], np.concatenate(outp)), (channel["xdut.von"], np.concatenate(outn))]
+    worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], outputs, cuts, start, stop)
+    # The worst pieces sit near the tone's zero crossings. The same worst over the half period
+    # through both crossings in the record, 10 us either side, is printed beside it, so that a
+    # shorter record can be judged against the whole one.
+    first, second = ripple.zero_crossing_span(channel.tone_start(tone), tone, start, stop)
+    crossings, _ = ripple.slope_ratio(time, channel["xdut.tri"], outputs, cuts, first - 10e-6, second + 10e-6)
     bad, periods = channel.bad_periods(start, stop)
-    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods, **channel.sequence_figures()}
+    return {"slope_ratio": worst, "slope_ratio_crossings": crossings, "bad_periods": bad, "pieces": pieces, "periods": periods,
+            **channel.sequence_figures(start)}
 
 
 def idle(channel, tone):
@@ -164,7 +179,19 @@ def startup(channel, tone):
     during = (time >= begin + 20e-6) & (time <= handover)
     if not during.any():
         raise MeasureError("mute ended within 20 us of en")
-    return {"settle_us": (settled - begin) * 1e6, "handover_us": (handover - begin) * 1e6, "mute_cm_min_v": float(common[during].min())}
+    return {"settle_us": (settled - begin) * 1e6, "handover_us": (handover - begin) * 1e6, "mute_cm_min_v": float(common[during].min()),
+            "sample_margin_ns": sample_margin(channel, begin, handover) * 1e9}
+
+
+def sample_margin(channel, begin, handover):
+    """Shortest time during mute between an edge of either comparator and a rising edge of clk, at
+    which ctrl samples the comparators."""
+    clock = channel.logic_edges("clk")[0]
+    edges = np.concatenate([*channel.logic_edges("xdut.cmp_p"), *channel.logic_edges("xdut.cmp_n")])
+    edges = edges[(edges > begin) & (edges < handover)]
+    if edges.size == 0 or clock.size == 0:
+        raise MeasureError("no comparator or clock edge during mute")
+    return float(np.abs(edges[:, None] - clock[None, :]).min())
 
 
 def clip(channel, tone):
@@ -181,7 +208,7 @@ def clip(channel, tone):
     inside = (time >= start) & (time <= stop)
     integrator = max(float(channel["xdut.vop"][inside].max()), float(channel["xdut.von"][inside].max()))
     return {"recovery_us": worst * 1e6, "stretches": stretches, "plateau_v": plateau, "vint_max_v": integrator,
-            **channel.sequence_figures()}
+            **channel.sequence_figures(start)}
 
 
 BENCHES = {"efficiency": efficiency, "power": output_power, "ripple": slope, "idle": idle, "offset": offset, "startup": startup, "clipping": clip}

@@ -59,6 +59,22 @@ def edges(time, signal, low, high):
     return np.array(rising), np.array(falling)
 
 
+def tone_start(time, signal, tone, fraction=0.1):
+    """Start of a sine that rises from zero: the first crossing of a fraction of its peak, less the
+    time a sine of that frequency takes to get there."""
+    time, signal = check(time, signal)
+    peak = float(np.abs(signal).max())
+    if peak < 1e-3:
+        raise MeasureError("no tone in the input")
+    above = np.nonzero(np.abs(signal) > fraction * peak)[0]
+    first = above[0]
+    if first == 0:
+        raise MeasureError("the tone is present from the first point, so its start is unknown")
+    level = np.abs(signal[first - 1:first + 1])
+    moment = np.interp(fraction * peak, level, time[first - 1:first + 1]) if level[0] < level[1] else time[first]
+    return float(moment - np.arcsin(fraction) / (2 * np.pi * tone))
+
+
 def window(time, signal, start, stop):
     """The part of a waveform from start to stop, with both ends interpolated."""
     time, signal = check(time, signal)
