@@ -55,15 +55,17 @@ XRholdn hold_n vip agnd sky130_fd_pr__res_high_po w=1 l=1575 $ 500 kohm across t
 * clipped for two carrier periods after the tone came back into range and then rang. A clamp from
 * each output into the summing node it integrates stops the winding: it conducts once the output
 * leaves the triangle (0.55 to 1.25 V) by a threshold measured from VREF, and the OTA then needs to
-* supply only the input current, a few uA. The diode in series blocks the path while the summing node
-* sits above the output, which it does at high battery (input common mode up to 1.6 V). The diodes
-* and the upper switches sit in wells of their own, since body effect put 0.3 V on each threshold.
+* supply only the input current, a few uA. The diode's channel in series blocks the path while the
+* summing node sits above the output, which it does at high battery (input common mode up to 1.6 V).
+* On the high side the drain junctions of the diode and the switch then conduct in series, but only
+* picoamperes at the few tenths of a volt between the nodes. The diodes and the upper switches sit in
+* wells of their own, since body effect put 0.3 V on each threshold.
 XMchp clamp_hp vref vop vop sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well on vop, on above VREF + |Vtp|, 1.4 to 1.5 V
-XMdhp vin vin clamp_hp clamp_hp sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; blocks the path while vin is above vop
+XMdhp vin vin clamp_hp clamp_hp sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; its channel blocks the path while vin is above vop
 XMclp clamp_lp vref vop agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on below VREF - Vtn, 0.35 to 0.45 V
 XMdlp clamp_lp clamp_lp vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; blocks the path while vin is below vop
 XMchn clamp_hn vref von von sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well on von, on above VREF + |Vtp|, 1.4 to 1.5 V
-XMdhn vip vip clamp_hn clamp_hn sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; blocks the path while vip is above von
+XMdhn vip vip clamp_hn clamp_hn sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; its channel blocks the path while vip is above von
 XMcln clamp_ln vref von agnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on below VREF - Vtn, 0.35 to 0.45 V
 XMdln clamp_ln clamp_ln vip vip sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, no body effect; blocks the path while vip is below von
 
