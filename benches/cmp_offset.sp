@@ -24,7 +24,8 @@ xdut vdda 0 inp inn out icmp_p cmp
 cout out 0 20f
 
 .control
-* each sweep runs from inp well below inn to well above, and the output rises once
+* Each coarse sweep runs from inp well below inn to well above, and the output rises once. A fine
+* sweep in 0.2 mV steps over 4 mV around that crossing then gives the trip point.
 let bad = 0
 let offsets = vector(3)
 let index = 0
@@ -32,16 +33,26 @@ foreach c 0.35 0.9 1.45
   alterparam cm = $c
   reset
   option bypass=0
-  dc vdiff -40m 40m 0.2m
+  dc vdiff -40m 40m 2m
+  let half = v(vdda)[0]/2
+  let coarse = -1
+  meas dc coarse when v(out)=half rise=1
+  let high = v(out)[length(v(out)) - 1]
+  * a missing crossing leaves coarse at -1, and an output that never rose reads low at the end
+  if coarse < -0.04
+    let bad = 1
+    let coarse = 0
+  end
+  if high < half
+    let bad = 1
+  end
+  let from = coarse - 2m
+  let to = coarse + 2m
+  dc vdiff $&from $&to 0.2m
   let half = v(vdda)[0]/2
   let trip = -1
   meas dc trip when v(out)=half rise=1
-  let high = v(out)[length(v(out)) - 1]
-  * a missing crossing leaves trip at -1, and an output that never rose reads low at the end
   if trip < -0.04
-    let bad = 1
-  end
-  if high < half
     let bad = 1
   end
   let offset = trip*1e3
