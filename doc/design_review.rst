@@ -73,8 +73,8 @@ yet, and the part stands in ``signoff/pending``.
        (``signoff sim`` on the schematic: 10.7, 13.2 and 10.2 ns). ``trigen`` bench at every
        corner at -20 and 85 C: rows ``triangle_amplitude`` (0.54 to 0.96 V),
        ``triangle_slope_match`` and ``triangle_slope_range`` (2 % each, the latter on held ramps to
-       1.4 V and 0.4 V). Amplitude (0.523 V at ss, 85 C) and slope range (4.1 % at ss, 85 C) are
-       pending.
+       1.4 V and 0.4 V). Both are met since the ramp source became a low-voltage cascode and Ctri
+       was centred (0.542 to 0.959 V and 1.50 % at worst in the clean-clone CI run at f9abd95).
    * - R7
      - The triangle level servo has no DC operating point with tri_clk static, so an AC bench
        measures the V-to-I amplifier alone.
@@ -89,9 +89,9 @@ yet, and the part stands in ``signoff/pending``.
      - 40 us of settling, the mute counter stops after release, bridge devices as few instances
        with nf, and the channel's rate is measured.
      - The README gives the measured rate, the whole CI time and each bench's seconds. The rate is
-       2.3 to 3.5 CPU seconds per microsecond with eight runs side by side, above the plan's 1.5,
-       and stands in signoff/pending (sim_rate); the tone benches start the tone as the mute ends,
-       so each tone record is 335 us (R10).
+       2 to 3.5 CPU seconds per microsecond with eight runs side by side, above the plan's 1.5. CI
+       came within its 45 minutes at f9abd95 (R10), and its CPU seconds against a two-core machine
+       are R16.
 
 A second reading of the plan found three more cases.
 
@@ -118,8 +118,8 @@ A second reading of the plan found three more cases.
        outputs are then identical and switch correctly.
      - high
      - ``torrentmeas.bench`` finds hand-over from the fall of ``hold`` and fails when it never
-       comes. Offset and idle windows start 20 us after hand-over, and start-up counts to a settled
-       output after it. The tone benches also print mute_returns, the rises of ``hold`` after
+       comes. Offset and idle windows start 10 us after hand-over, each tone record 25 us after the
+       tone starts (R19), and start-up counts to a settled output after hand-over. The tone benches also print mute_returns, the rises of ``hold`` after
        hand-over.
      - ``tests/test_bench.py`` (a run that stays muted must fail; a return to mute is counted),
        and the ``offset``, ``idle`` and ``startup`` rows.
@@ -188,7 +188,7 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        could come only after about 110 us, so the bench could read no current with the bridges
        still muted.
      - medium
-     - The tone starts at 50 us, as the mute ends, and the clock stops at 75 us. The deck prints
+     - The tone starts at 36 us, as the mute ends, and the clock stops at 61 us. The deck prints
        its figures only when hold fell 10 us or more before the stop (hold_lead_us), so a run that
        was still muted fails its rows.
      - clock_loss_current and clock_watchdog at ss and ff.

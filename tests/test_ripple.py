@@ -68,15 +68,3 @@ def test_truncated_waveform_fails():
     channel["vop"] = channel["vop"][:-10]
     with pytest.raises(MeasureError):
         measure(channel)
-
-
-@pytest.mark.parametrize("tone_start, first", [(36e-6, 161e-6), (0.0, 125e-6)])
-def test_zero_crossing_span(tone_start, first):
-    # a 4 kHz tone crosses zero every 125 us after its start; the record begins 25 us after it
-    found = ripple.zero_crossing_span(tone_start, 4e3, tone_start + 25e-6, tone_start + 275e-6)
-    assert found == pytest.approx((first, first + 125e-6), abs=1e-12)
-
-
-def test_zero_crossing_span_needs_two_crossings():
-    with pytest.raises(MeasureError, match="fewer than two"):
-        ripple.zero_crossing_span(36e-6, 4e3, 61e-6, 280e-6)

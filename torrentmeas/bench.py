@@ -125,14 +125,8 @@ def slope(channel, tone):
     cuts = np.concatenate([*outp, *outn, tops])
     outputs = [(channel["xdut.vop"], np.concatenate(outp)), (channel["xdut.von"], np.concatenate(outn))]
     worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], outputs, cuts, start, stop)
-    # The worst pieces sit near the tone's zero crossings. The same worst over the half period
-    # through both crossings in the record, 10 us either side, is printed beside it, so that a
-    # shorter record can be judged against the whole one.
-    first, second = ripple.zero_crossing_span(channel.tone_start(tone), tone, start, stop)
-    crossings, _ = ripple.slope_ratio(time, channel["xdut.tri"], outputs, cuts, first - 10e-6, second + 10e-6)
     bad, periods = channel.bad_periods(start, stop)
-    return {"slope_ratio": worst, "slope_ratio_crossings": crossings, "bad_periods": bad, "pieces": pieces, "periods": periods,
-            **channel.sequence_figures(start)}
+    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods, **channel.sequence_figures(start)}
 
 
 def idle(channel, tone):

@@ -63,14 +63,3 @@ def slope_ratio(time, triangle, outputs, cuts, start, stop):
     if worst is None:
         raise MeasureError("no piece of 50 ns or more follows a watched edge in the window")
     return float(worst), pieces
-
-
-def zero_crossing_span(tone_start, tone, start, stop):
-    """The first two zero crossings of a tone that starts from zero, that lie 10 us or more inside
-    the record from start to stop."""
-    half = 0.5 / tone
-    first = tone_start + half * np.ceil((start + 10e-6 - tone_start) / half)
-    second = first + half
-    if second > stop - 10e-6:
-        raise MeasureError("the record holds fewer than two zero crossings of the tone")
-    return float(first), float(second)

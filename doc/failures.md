@@ -76,6 +76,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **Triangle phase margin read wrong.** The first version subtracted the low-frequency phase. It is now 180 degrees plus the phase at crossover.
 - **trigen_loop read a ringing servo as well damped.** It recorded 80 us after its 1 pC step and took the final value from the last four periods, which on a servo that rings for 300 us still fall toward the first undershoot. With the planted fault below it read 66.8 degrees at tt where the repaired bench reads 41.5. The bench now waits 350 us before the step, so that even a ringing servo has left its start-up, and records 440 us after it, and torrentmeas.bench prints no margin unless the per-period mean has settled (the last 16 periods within 1 % of the peak deviation of their final value, and that final value within 1 % of the level before the step, since a charge step leaves the equilibrium where it was).
 - **The tone records measured settling more than distortion.** Each tone record began 10 us after hand-over, only 5 us after the tone started from zero, against a slowest loop time constant of about 5 us at 2.7 V and the receiver's L/R of 3.1 us. The clean-clone CI run at f9abd95 read 0.17 to 0.40 % THD on these records against 0.07 % on a record that waited 20 us. torrentmeas.bench now finds the tone's start in the input difference (the first point past a tenth of its peak, less the time a sine takes to get there) and starts each tone record 25 us after it, or 10 us after hand-over if that is later. The tone starts at 36 us, just after hand-over. The efficiency run at tt then read 0.169 % THD and 6.046 dB (`signoff sim` with the ctrl and records of 2a74add and the amplitude of 0.508 before the deck's correction to 16.0 mW, schematic except the extracted OTA), against 0.28 % and 6.05 dB in the CI run at f9abd95.
+- **The ripple row keeps its whole tone period.** Its worst pieces had sat near the tone's two zero crossings in the clean-clone CI runs, so a record of half a tone period through both crossings was tried: both figures were printed from each run, the worst over the whole period and the worst over the pieces from 10 us before the first crossing to 10 us after the second. At tt (`signoff sim` of the ripple bench, schematic except the extracted OTA) the two agreed at -20 C (0.4254) but not at 85 C (0.4114 over the whole period, 0.4078 over the half period), so the whole period stays. The saving would have been small in any case: a tone that starts from zero crosses zero for the second time 250 us after its start, so the run could only have ended 16 us sooner, 5 % of it.
 
 ## ctrl
 
@@ -84,7 +85,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The hand-over flop still flips with Gear at the default tolerance.** With Gear, trtol = 7 and the bypass of unchanged devices, every one of eight 540 us runs (ripple at tt, ss and ff at both temperature ends, power at tt and ss) fell back to mute one to six times, and the ss, 85 C ripple run gained a bad period from it. A run saved with the flop's inner nodes (power bench, tt, 2.7 V) shows the cause: in one 4 ns step across an edge of cmp_n, with the clock high, the master and the slave latch of sel and the loop through hold and the D logic all solved to the other state. Newton found the latch's other equilibrium, and the truncation-error check passed the step because those nodes hold under 1 fF, whose charge is below ngspice's charge floor (chgtol = 1e-14 C). Two tries that did not help: a kit buffer between the flop and the gates that take sel beside a comparator output (still two to five returns a run), and a 50 ns step ceiling (returns then lasted up to 145 us, since ctrl waits for the comparators to agree with the pattern). chgtol = 1e-16 brought the nodes into the check, but a 400 us run then took over 30 minutes on a busy core. The benches now run with Gear, bypass and chgtol = 1e-15, meant to hold those nodes about as tightly as trtol = 1 did and the large nodes as loosely as trtol = 7. It did not remove the flips: in a clean-clone run of .ci/run with that setting, the tone runs at tt and ss returned to mute one to six times, and of the ff runs only the ripple run at -20 C did, once; the efficiency run at tt read a THD of 0.38 % against 0.04 % in the earlier trtol = 1 run, and the ripple runs at tt gained 2 and 1 bad periods, and a 400 us run still took about 40 minutes on a busy core. This is still open (signoff/pending, handover_flip). torrentmeas.bench prints mute_returns, the count of rises of hold after hand-over, on every tone bench, so each run shows whether it was hit.
 - **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
 - **A comparator edge could fall on the edge that samples it.** ctrl sampled cmp_p and cmp_n straight into sel at a triangle vertex, on the view that neither comparator switches there. That holds at zero input, where they switch in mid-ramp, but with a signal present during mute an integrator output can sit at a vertex level, and its comparator then switches close to the vertex. A run with a full-scale 4 kHz tone from en (the efficiency deck at tt with amp = 0.75 and t_tone = 2 us, run by ngspice on the deck that `signoff sim` wrote, schematic except the extracted OTA) put an edge of cmp_p 0.02 ns from the rising clock edge at 108.75 us, inside any flop's setup and hold window, and sel drives both the pwm mux and hold. The agreement with the mute pattern is now sampled into a flop of its own (agree_q), and sel takes agree_q at the next vertex, so a metastable sample has a whole clock period to resolve. Hand-over comes one vertex later, at 35.0 us in place of 33.75 us. The same run handed over at 112.5 us, 14.5 us before the tone's zero crossing, with no return to mute. The start-up bench prints the margin at zero input (sample_margin_ns).
-- **Gating ctrl's clock after hand-over saved no simulation time.** Every flop but the divider now takes its clock through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), closed by sel, so the counter, the synchroniser, agree_q, sel and the mute pattern's flop stop toggling after hand-over. This is ordinary practice for logic that has finished its work. It was tried as a lever on CI's cost: the idle deck at tt (118 us, 73 us after hand-over) took 229 CPU s with the ctrl of e1db793 and 235 s with the gate and the agreement flop below, two runs side by side (`signoff sim`, schematic except the extracted OTA), with the same figures (0.748 mW). The bypass of unchanged devices already skips the quiet flops, and the time steps are set by the clock, comparator and bridge edges, which the gate does not remove. The gate is kept, since it costs nothing and the flops it stops include sel, whose latch returned to mute in earlier runs.
+- **Gating ctrl's clock after hand-over saved no simulation time.** Every flop but the divider now takes its clock through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), closed by sel, so the counter, the synchroniser, agree_q, sel and the mute pattern's flop stop toggling after hand-over. This is ordinary practice for logic that has finished its work. It was tried as a lever on CI's cost: the idle deck at tt (118 us, 73 us after hand-over) took 229 CPU s with the ctrl of e1db793 and 235 s with the gate and the agreement flop above, two runs side by side (`signoff sim`, schematic except the extracted OTA), with the same figures (0.748 mW). The bypass of unchanged devices already skips the quiet flops, and the time steps are set by the clock, comparator and bridge edges, which the gate does not remove. The gate is kept, since it costs nothing and the flops it stops include sel, whose latch returned to mute in earlier runs.
 
 ## Simulator set-ups tried
 
