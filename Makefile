@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl sim venv test bench signoff pending crossings budget core ota-layout ota-png model thd-long datasheet clean
+.PHONY: all ctrl sim venv test bench signoff pending crossings centre-samples budget core ota-layout ota-png model thd-long datasheet clean
 
 all: ctrl sim venv
 
@@ -72,6 +72,14 @@ pending:
 # block benches at the crossings that the locked corners miss, outside CI; writes doc/crossings.md
 crossings: ctrl ota-layout sim $(STAMP)
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) -m torrentmeas.crossings
+
+# Power bench at ss and 2.7 V on two mismatch samples, outside CI. signoff draws sample k of seed S
+# with seed S * 10000 + k, and the default seed of 3 holds the two draws whose triangle mean lay
+# furthest from VREF among seeds 1 to 10 (doc/crossings.md).
+CENTRE_SEED ?= 3
+
+centre-samples: ctrl ota-layout sim $(STAMP)
+	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim scripts/centre_samples.toml power_sample --corner ss --seed $(CENTRE_SEED) -j 1 --out build/centre_samples
 
 # integrator OTA layout, then its own sign-off on the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

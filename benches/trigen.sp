@@ -19,7 +19,7 @@ vck ck0 0 pulse(0 {vdd} 0.5u 1n 1n 1.249u 2.5u)
 bck ck1 0 v = time < tstop ? v(ck0) : hold*v(vdda)
 rck ck1 tri_clk 100
 
-xtri vdda 0 tri_clk itri vref tri clk_ok trigen
+xtri vdda 0 tri_clk itri vref tri clk_ok tri_cm trigen
 
 * two comparators on tri, clk_ok into a logic input
 xcmpp vddc 0 vref tri cmp_p icmp_p cmp

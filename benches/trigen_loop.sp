@@ -14,7 +14,7 @@ xol iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.1
 vck ck0 0 pulse(0 {vdd} 0.5u 1n 1n 1.249u 2.5u)
 rck ck0 tri_clk 100
 
-xtri vdda 0 tri_clk itri vref tri clk_ok trigen
+xtri vdda 0 tri_clk itri vref tri clk_ok tri_cm trigen
 xcmpp vddc 0 vref tri cmp_p icmp_p cmp
 xcmpn vddc 0 vref tri cmp_n icmp_n cmp
 cok clk_ok 0 5f

@@ -3,11 +3,11 @@
 
 * reference and triangle
 xbias vdda agnd en vref iota itri icmp_p icmp_n bias
-xtri vdda agnd tri_clk itri vref tri clk_ok trigen
+xtri vdda agnd tri_clk itri vref tri clk_ok tri_cm trigen
 
 * integrator
 xloop inp inn vip vin vop von outp outn vref hold vdda agnd loopnet
-xota vdda agnd vip vin vop von vref iota ota
+xota vdda agnd vip vin vop von tri_cm iota ota
 
 * modulator
 xcmpp vdda agnd vop tri cmp_p icmp_p cmp
@@ -26,6 +26,7 @@ Cw_vin vin agnd 40f
 Cw_vop vop agnd 60f
 Cw_von von agnd 60f
 Cw_tri tri agnd 50f
+Cw_tricm tri_cm agnd 40f
 Cw_iota iota agnd 30f
 Cw_itri itri agnd 30f
 Cw_icmpp icmp_p agnd 30f

@@ -1,5 +1,5 @@
 * Triangle generator with level servo and clock watchdog
-.subckt trigen vdda agnd tri_clk iref vref tri clk_ok
+.subckt trigen vdda agnd tri_clk iref vref tri clk_ok tri_cm
 
 * reference, self-cascoded nmos mirror
 xna0 sn0 iref agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ sets 5.4 uA, long for matching
@@ -119,6 +119,20 @@ xa1p nand oklo vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3
 xa2p nand nh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ minimum
 xi4n clk_ok nand agnd agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84 $ drives the logic input
 xi4p clk_ok nand vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ drives the logic input
+
+* centre buffer for the OTA's common-mode reference
+* The level servo leaves the triangle's mean off VREF by the ramp's source-to-sink mismatch over its
+* 1 uS, so the integrators' common mode follows the mean itself: lp carries it, and a slow follower
+* copies it onto tri_cm without loading lp. Its devices come last in the file, so the mismatch
+* samples of the devices above keep their draws.
+xcn1 cs1 iref agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ two in series, about 0.1 uA tail
+xcn2 ct iref cs1 agnd sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ two in series, about 0.1 uA tail
+xcf1 cd1 lp ct agnd sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, area for offset
+xcf2 tri_cm tri_cm ct agnd sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xcf1
+xcp1 cd1 cd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ long, low gm against the pair
+xcp2 tri_cm cd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xcp1
+xccm tri_cm agnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 60 kHz with the pair's gm
+xpcm tri_cm boff vref agnd sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2 ps=2 $ holds tri_cm at VREF while the bias is off, like xpre
 
 * wire
 cwt tri agnd 20f $ wire
