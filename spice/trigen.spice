@@ -125,13 +125,17 @@ xi4p clk_ok nand vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * 1 uS, so the integrators' common mode follows the mean itself: lp carries it, and a slow follower
 * copies it onto tri_cm without loading lp. Its devices come last in the file, so the mismatch
 * samples of the devices above keep their draws.
-xcn1 cs1 iref agnd agnd sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ two in series, about 0.1 uA tail
-xcn2 ct iref cs1 agnd sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ two in series, about 0.1 uA tail
+* The tail copies iref at 1/40 through four long devices in series. Narrower ones at w = 0.42 left
+* the trigen bench with no operating point at ss.
+xcn1 cs1 iref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, about 0.14 uA tail
+xcn2 cs2 iref cs1 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, about 0.14 uA tail
+xcn3 cs3 iref cs2 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, about 0.14 uA tail
+xcn4 ct iref cs3 agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ four in series, about 0.14 uA tail
 xcf1 cd1 lp ct agnd sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, area for offset
 xcf2 tri_cm tri_cm ct agnd sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xcf1
 xcp1 cd1 cd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ long, low gm against the pair
 xcp2 tri_cm cd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ matched to xcp1
-xccm tri_cm agnd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, about 60 kHz with the pair's gm
+xccm tri_cm agnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about 60 kHz with the pair's gm
 xpcm tri_cm boff vref agnd sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2 ps=2 $ holds tri_cm at VREF while the bias is off, like xpre
 
 * wire
