@@ -63,6 +63,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | bridge_overlap_battery at 2.7 and 5.0 V | 0 ns | 0 | 0 | met |
 | cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.1 ns (ss) | met |
 | cmp_offset_035, _090, _145: offset sigma at 0.35, 0.9 and 1.45 V CM, 30 samples | ≤ 3 mV | 6.09, 4.02, 4.72 mV | | missed, pending |
+| centre_offset: integrators' common mode less the triangle's mean, sigma of 30 samples | ≤ 3.6 mV | 11.7 mV (`signoff sim` of centre at 30a4a0b, extracted OTA) | | missed, pending: the OTA's CMFB pair alone gives 11.6 mV |
 | ota_cm_range: gain over 0.90 to 1.60 V input CM, VDDA 1.71 V | ≤ 1 dB | | 0.33 dB (ss, 85 °C) | met |
 | clip_recovery: 4 kHz at twice full scale, 2.7 V (ss) | ≤ 10 µs | 12.5 µs by hand | 22.5 µs (ss) | missed, pending |
 | mute_returns_efficiency, _power, _ripple, _clipping | 0 | 1, 0, 0 (clipping at ss only) | 1 (efficiency, tt; ripple, ss, -20 °C) | missed, pending for efficiency and ripple |
@@ -73,7 +74,7 @@ The comparator's offset sigma misses the architecture's 3 mV budget at each of t
 
 ## Operation
 
-While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 16 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 16 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
 en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
@@ -82,7 +83,7 @@ en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µ
 | File | Block |
 |---|---|
 | spice/bias.spice | VREF across Rref by an amplifier, mirrored to trigen, ota and both cmp |
-| spice/trigen.spice | ±I into Ctri switched by tri_clk from low-voltage cascode sources, level servo, clock watchdog (clk_ok), precharge to VREF |
+| spice/trigen.spice | ±I into Ctri switched by tri_clk from low-voltage cascode sources, level servo, clock watchdog (clk_ok), precharge to VREF, follower that copies the triangle's filtered mean to the OTA's common-mode reference (tri_cm) |
 | spice/ota.spice | fully differential two-stage OTA, NMOS folded cascode, class-AB output, CMFB; drawn by scripts/ota_layout.tcl |
 | spice/loopnet.spice | Rin, Rfb, capacitive T, Ccm, the hold path used during mute, integrator clamps |
 | spice/cmp.spice | continuous-time PWM comparator, used twice |

@@ -47,6 +47,12 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 - **clk_ok fell for 2 us just after en, and the OTA input common mode at ss with a 0.8 V input common mode read 0.896 V against its 0.9 V row.** With the bias off, the low detector's tail nodes (the pair's own wells and its 3.7 Mohm resistor) sat near ground. When the bias started, nl's pull-up ran at once while the tail current still charged those nodes, so nl read tri as below the window until about 2 us later. clk_ok dropped, reset ctrl's synchroniser and kept the bridges low until 6 us after en, so the common mode was still climbing 20 us after en. A 50 us start-up run with the detector nodes saved (ngspice on the deck that `signoff sim` wrote, ss, 0.8 V input common mode) showed it, and two repairs were tried on the same deck: an nmos holding the tail nodes near 1 V while the bias is off shortened the drop to 1.1 us, and a 0.29 pF capacitor on nl removed it but slowed the low detector's response to a stopped clock to 6 to 8 us and beyond the trigen bench's window at ss, 85 C. The design now holds the tail nodes at about 1.15 V with lvt switches (no more current with en low, 219 uA from VDDA against 220 uA before) and puts 0.1 pF on nl. clk_ok stays high through start-up, hand-over comes 43.5 us after en in place of 47.3 us, and the start-up bench reads 0.922 V (`signoff sim`, ss, vcm_in = 0.8, schematic except the extracted OTA). A clock stopped low is now detected in 3.3 to 4.6 us in place of 1.8 to 2.5 us (trigen bench, tt, ss and ff at both temperature ends), against the 10 us of clock_watchdog.
 
+- **The triangle's mean moved the bridges' common-mode duty.** Only the level servo, a proportional transconductor of about 1 uS into tri, holds the triangle's mean, so a mismatch between the ramp's source and sink copies leaves the mean off VREF by half their difference over that transconductance, with the servo pair's own offset on top. Thirty mismatch samples of the trigen bench at tt (`signoff sim` with a sample row on trigen.tri_mean_v added to a scratch copy of the configuration, schematic, at e1db793) read a mean of 0.794 to 1.011 V, a sigma of 58 mV, with the amplitude at 0.665 to 0.746 V. The integrators' common mode sat on VREF, so every millivolt between the two moved both bridges' duty together, and at 2.7 V with the smallest triangle a shift of more than 97 mV leaves too little modulation for full scale. Two repairs were weighed:
+  1. An integrating level servo, so the mean itself sits on VREF. tri already integrates, so it has to be a PI servo, and its integral zero must sit well under the servo's crossover (about 17 kHz) to keep trigen_pm. The slow mode then settles with a time constant of 60 us or more, so a sample needs 500 us or more to settle to a millivolt, which a CI bench of 30 samples cannot afford, and the integrator's pair adds its own offset. Not built.
+  2. The integrators' common mode follows the triangle's own mean. This is the design now. A follower in trigen (a 5T amplifier with a 32 um2 standard-Vt nmos pair in weak inversion and long lvt pmos loads, about 0.14 uA, 5 pF on its output, pole near 60 kHz) copies lp onto tri_cm, and tri_cm drives the OTA's vcm pin in place of VREF. lp carries the mean with the 400 kHz ripple cut by the servo filter, and the follower's gate adds little to lp, so trigen_loop reads 60.8, 60.7 and 60.9 degrees at tt, ss and ff against 62.6, 62.3 and 63.1 before, and the planted servo filter fault still reads 38.4, 38.0 and 39.3 degrees (`signoff sim` of trigen_loop, schematic, at 30a4a0b). tri_cm is held at VREF while the bias is off, as tri is. The first cut took its tail from two w = 0.42 um, l = 20 um devices in series, and the trigen bench found no operating point at ss at either temperature; four w = 1 um devices in series converge.
+
+  The bench centre (bias, trigen, the extracted OTA in its network with the bridge outputs held at VBAT/2 and hold on) reads the offset that is left, the integrators' output common mode less the triangle's mean, from 60 to 80 us. Over 30 mismatch samples at tt (`signoff sim` of centre, at 30a4a0b, 344 CPU s) the triangle's mean has a sigma of 49 mV and the offset 11.7 mV, against the 3.6 mV of the row centre_offset. The follower adds 1.2 mV of sigma and 1.3 mV of mean. The rest, 11.6 mV of sigma and -5.0 mV of mean, is the OTA's own CMFB (12.0 mV with the OTA's schematic), whose pair XMcmsense and XMcmref are lvt pmos of 20 um2 at L = 0.5 um. That alone breaks the row, so it stands in signoff/pending until the OTA's CMFB pair is redrawn. At three sigma it is still 35 mV, against the 97 mV of headroom at 2.7 V, so full scale no longer clips. The triangle's mean itself is as before, so its vertices still come closer to the watchdog's thresholds on some samples.
+
 ## predrv
 
 - **Dead time of only 0.64 and 0.44 ns.** The gate-sense inverters tripped about 0.3 V early and the delay chain was short. The sense inverters are skewed harder and two long-channel inverters were added to each path.
