@@ -25,6 +25,25 @@ BENCHES = [
 
 # name, signoff arguments and the conditions in words; each names its battery, so that a bench whose
 # rows hold several batteries (bridge) runs once, at the crossing's own
+# Recorded by hand from `make centre-samples`, which CI does not run either
+CENTRE_SAMPLES = [
+    "", "## Mismatch samples far from the centre", "",
+    "`make centre-samples` runs the power bench (ss, 2.7 V, full-scale 4 kHz, extracted OTA) on the two mismatch "
+    "samples of signoff's seed 3, sample k of seed S being drawn with seed S * 10000 + k. The centre bench draws bias "
+    "and trigen in the channel's order, and its tri_mean_v over seeds 1 to 10 (two samples each, tt, schematic, at "
+    "98f1dd9) put both draws of seed 3 furthest from VREF, at 1.027 and 1.001 V (seed 4 held the lowest, 0.785 V, beside a draw at 0.905 V). The follower added to trigen comes "
+    "after every device the triangle's mean depends on, so these are the means of the circuit before it. With the "
+    "integrators now centred on tri_cm the runs at 30a4a0b read:",
+    "",
+    "| Sample | Triangle mean, centre bench at tt | Triangle mean in the run | Common mode less triangle mean | pout | THD |",
+    "|---|---|---|---|---|---|",
+    "| 30001 | 1.027 V | 1.031 V | -21.6 mV | 35.3 mW | 0.41 % |",
+    "| 30002 | 1.001 V | 1.004 V | -9.2 mV | 35.3 mW | 0.40 % |",
+    "",
+    "Both hold pout (at least 16 mW) and pout_thd (at most 1 %), as the clean-clone run at f9abd95 did at tt, ss and ff without mismatch (35.0 to 35.2 mW, THD at most 0.40 %). The "
+    "triangle's mean and the common mode are taken from 60 to 325 us of the run's raw file.",
+]
+
 CROSSINGS = [
     ("ss_cold_5v0", ["--corner", "ss", "--at", "temp=-20", "--at", "vbat=5.0"], "ss, -20 °C, VDDA 1.71 V, VBAT 5.0 V"),
     ("ss_hot", ["--corner", "ss", "--at", "temp=85", "--at", "vbat=2.7"], "ss, 85 °C, VDDA 1.71 V, VBAT 2.7 V"),
@@ -214,6 +233,7 @@ def document(results, rows, revision, command):
             "run at the crossings. Each takes tens of minutes a run, and the specification asks here for each block's "
             "shortest bench.",
 ]
+    out += CENTRE_SAMPLES
     if failures:
         out += ["", "These runs gave no figure or no verdict, and count as failed:", ""]
         out += [f"- {failure}" for failure in failures]
