@@ -51,7 +51,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
   1. An integrating level servo, so the mean itself sits on VREF. tri already integrates, so it has to be a PI servo, and its integral zero must sit well under the servo's crossover (about 17 kHz) to keep trigen_pm. The slow mode then settles with a time constant of 60 us or more, so a sample needs 500 us or more to settle to a millivolt, which a CI bench of 30 samples cannot afford, and the integrator's pair adds its own offset. Not built.
   2. The integrators' common mode follows the triangle's own mean. This is the design now. A follower in trigen (a 5T amplifier with a 32 um2 standard-Vt nmos pair in weak inversion and long lvt pmos loads, about 0.14 uA, 5 pF on its output, pole near 60 kHz) copies lp onto tri_cm, and tri_cm drives the OTA's vcm pin in place of VREF. lp carries the mean with the 400 kHz ripple cut by the servo filter, and the follower's gate adds little to lp, so trigen_loop reads 60.8, 60.7 and 60.9 degrees at tt, ss and ff against 62.6, 62.3 and 63.1 before, and the planted servo filter fault still reads 38.4, 38.0 and 39.3 degrees (`signoff sim` of trigen_loop, schematic, at 30a4a0b). tri_cm is held at VREF while the bias is off, as tri is. The first cut took its tail from two w = 0.42 um, l = 20 um devices in series, and the trigen bench found no operating point at ss at either temperature; four w = 1 um devices in series converge.
 
-  The bench centre (bias, trigen, the extracted OTA in its network with the bridge outputs held at VBAT/2 and hold on) reads the offset that is left, the integrators' output common mode less the triangle's mean, from 60 to 80 us. Over 30 mismatch samples at tt (`signoff sim` of centre, at 30a4a0b, 344 CPU s) the triangle's mean has a sigma of 49 mV and the offset 11.7 mV, against the 3.6 mV of the row centre_offset. The follower adds 1.2 mV of sigma and 1.3 mV of mean. The rest, 11.6 mV of sigma and -5.0 mV of mean, is the OTA's own CMFB (12.0 mV with the OTA's schematic), whose pair XMcmsense and XMcmref are lvt pmos of 20 um2 at L = 0.5 um. That alone breaks the row, so it stands in signoff/pending until the OTA's CMFB pair is redrawn. At three sigma it is still 35 mV, against the 97 mV of headroom at 2.7 V, so full scale no longer clips. The triangle's mean itself is as before, so its vertices still come closer to the watchdog's thresholds on some samples.
+  The bench centre (bias, trigen, the extracted OTA in its network with the bridge outputs held at VBAT/2 and hold on) reads the offset that is left, the integrators' output common mode less the triangle's mean, from 60 to 80 us. Over 30 mismatch samples at tt (`signoff sim` of centre, at 30a4a0b, 344 CPU s) the triangle's mean has a sigma of 49 mV and the offset 11.7 mV, against the 3.6 mV of the row centre_offset. The follower adds 1.2 mV of sigma and 1.3 mV of mean. The rest, 11.6 mV of sigma and -5.0 mV of mean, is the OTA's own CMFB (12.0 mV with the OTA's schematic), whose pair XMcmsense and XMcmref are lvt pmos of 20 um2 at L = 0.5 um. That alone breaks the row, so it stands in signoff/pending until the OTA's CMFB pair is redrawn. At three sigma it is still 35 mV, against the 97 mV of headroom at 2.7 V, so full scale no longer clips. The triangle's mean itself is as before, so its vertices still come closer to the watchdog's thresholds on some samples. With the follower the trigen bench reads 0.541 to 0.958 V of amplitude, at most 0.17 % of slope mismatch and at most 1.38 % of slope range (`signoff sim`, tt, ss and ff at -20 and 85 C, schematic, at 30a4a0b), and clkstop reads 2.57 us of clock_watchdog and 0.146 mA of clock_loss_current (ss and ff). The power bench on the two samples furthest from VREF holds full scale (doc/crossings.md).
 
 ## predrv
 
