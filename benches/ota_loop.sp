@@ -63,8 +63,9 @@ let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac a0_db find gain_db at=1
 meas ac gbw when gain_db=0 fall=1
-meas ac fc when loop_db=0 fall=1
-meas ac phase_c find loop_phase when loop_db=0 fall=1
+* The network has a notch near 2 kHz that can dip to 0 dB at ff, so the crossover is the last fall.
+meas ac fc when loop_db=0 fall=last
+meas ac phase_c find loop_phase when loop_db=0 fall=last
 let gbw_mhz = gbw / 1e6
 let fc_mhz = fc / 1e6
 let pm_deg = 180 + phase_c

@@ -70,11 +70,20 @@ XCsensen outn cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF speeds the 
 * common-mode error amplifier
 XMcmbias cm_bias ibias agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMcmbiasref cm_bias cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vdsat, the pair source sits near vdda when cold
-XMcmtail cm_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uA
+XMcmtail cm_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 15 uA, half of it in the trim at balance
 XMcmsense cm_ctrl cm_sense cm_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, lvt for headroom at 0.9 V
 XMcmref cm_dump vcm cm_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, lvt for headroom at 0.9 V
 XMcmctrl cm_ctrl cm_ctrl agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors 1:1 into sinks
 XMcmdump cm_dump cm_dump agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances pair drains
+
+* common-mode trim, integrating
+XMtrimtail trim_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+XMtrimsense trim_ref cm_sense trim_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 um2 sets the common-mode offset
+XMtrimref cm_trim vcm trim_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 um2 sets the common-mode offset
+XMtrimdiode trim_ref trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low gm against the pair
+XMtrimload cm_trim trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low gm against the pair
+XCtrim cm_trim agnd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, trim path crosses the fast path near 300 kHz
+XMtrim cm_ctrl cm_trim agnd agnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 2 uA out of cm_ctrl at balance, gate near trim_ref
 
 
 .ends ota
