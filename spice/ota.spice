@@ -80,10 +80,10 @@ XMcmdump cm_dump cm_dump agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.
 XMtrimtail trim_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 XMtrimsense trim_ref cm_sense trim_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 um2 sets the common-mode offset
 XMtrimref cm_trim vcm trim_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 80 um2 sets the common-mode offset
-XMtrimdiode trim_ref trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=10 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ long, low gm against the pair
-XMtrimload cm_trim trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=1 l=10 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 $ long, low gm against the pair
+XMtrimdiode trim_ref trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=10 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ long, low gm against the pair, two fingers for the centroid
+XMtrimload cm_trim trim_ref agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=10 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58 $ long, low gm against the pair, two fingers for the centroid
 XCtrim cm_trim agnd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, trim path hands over to the fast path near 300 kHz
-XMtrim cm_ctrl cm_trim agnd agnd sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 2 uA out of cm_ctrl at balance, gate near trim_ref
+XMtrim cm_ctrl cm_trim agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 uA out of cm_ctrl at balance, gate near trim_ref
 
 
 .ends ota
