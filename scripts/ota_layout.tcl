@@ -425,7 +425,8 @@ device_row mirrors_p nwell vdda [list \
     [list fet $pfet 10 2 1 fold_n bias_p vdda] \
     [list fet $pfet 10 2 1 fold_p bias_p vdda] \
     [list fet $pfet 10 2 2 cm_bias cm_bias vdda] \
-    [list fet $pfet 10 2 4 cm_tail cm_bias vdda] \
+    [list fet $pfet 10 2 6 cm_tail cm_bias vdda] \
+    [list fet $pfet 4 2 1 trim_tail cm_bias vdda] \
     [list fet $pfet 10 2 1 vdda vdda vdda] \
 ] 0.6
 channel
@@ -464,6 +465,27 @@ device_row cm_pair nwell vdda [list \
 ] 0.6
 channel
 
+# trim pair, drawn as the error pair
+set trim_pair {trim_tail trim_ref trim_tail cm_trim trim_tail}
+set trim_mirror {trim_tail cm_trim trim_tail trim_ref trim_tail}
+device_row trim_pair nwell vdda [list \
+    [list fet $plvt 10 2 1 vdda vdda vdda] \
+    [list array $plvt 10 2 $trim_pair {cm_sense cm_sense vcm vcm}] \
+    [list array $plvt 10 2 $trim_mirror {vcm vcm cm_sense cm_sense}] \
+    [list fet $plvt 10 2 1 vdda vdda vdda] \
+] 0.6
+channel
+
+# trim loads: AB and BA with the drains outermost, then the trim device
+device_row trim_loads psub agnd [list \
+    [list fet $nfet 2 10 1 agnd agnd agnd] \
+    [list array $nfet 2 10 {trim_ref agnd cm_trim} {trim_ref trim_ref}] \
+    [list array $nfet 2 10 {cm_trim agnd trim_ref} {trim_ref trim_ref}] \
+    [list fet $nfet 2 10 1 agnd agnd agnd] \
+    [list fet $nfet 4 2 1 cm_ctrl cm_trim agnd] \
+] 0.6
+channel
+
 # resistors: the p side in one row, the n side mirrored in the next
 resistor_row resistors_p {
     {dummy agnd agnd 1}
@@ -486,6 +508,8 @@ channel
 capacitor_row capacitors_p {{20 comp_pp gate_pp} {16 outp cm_sense} {20 comp_np gate_np}}
 channel
 capacitor_row capacitors_n {{20 comp_pn gate_pn} {16 outn cm_sense} {20 comp_nn gate_nn}}
+channel
+capacitor_row capacitors_trim {{28 cm_trim agnd}}
 channel
 
 # spines join the trunks of a net across channels, left of the rows
