@@ -1,4 +1,4 @@
-* integrator OTA, folded cascode into class-AB output, resistive CMFB
+* integrator OTA, folded cascode into class-AB output, resistive CMFB with an integrating trim
 .subckt ota vdda agnd inp inn outp outn vcm ibias
 
 * bias input
@@ -70,7 +70,7 @@ XCsensen outn cm_sense sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF speeds the 
 * common-mode error amplifier
 XMcmbias cm_bias ibias agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMcmbiasref cm_bias cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vdsat, the pair source sits near vdda when cold
-XMcmtail cm_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 15 uA, half of it in the trim at balance
+XMcmtail cm_tail cm_bias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 15 uA, so the sense side still feeds cm_ctrl 5 uA beside the trim
 XMcmsense cm_ctrl cm_sense cm_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, lvt for headroom at 0.9 V
 XMcmref cm_dump vcm cm_tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion, lvt for headroom at 0.9 V
 XMcmctrl cm_ctrl cm_ctrl agnd agnd sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors 1:1 into sinks

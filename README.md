@@ -36,6 +36,8 @@ Every figure below comes from one clean-clone run of `.ci/run` at commit f9abd95
 | agreement, thd, psrr | model rows | | | pending: model not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
 
+The OTA's CMFB gained an integrating trim path after that run (doc/failures.md, ota). On its extracted layout ota_pm now reads 69.9° at tt and 67.8° at ff, and ota_cm_pm 68.9° and 66.1° (`signoff sim` of ota_loop at 30cddf3).
+
 Each tone record begins 10 µs after hand-over, so it still holds some of the loop's settling, and the THD of these runs (0.17 to 0.40 %) reads higher than in runs that waited 20 µs (0.07 % at tt in the clean-clone run at 71e6699). The figure is far inside its row, and the specification's THD row is judged on the model.
 
 The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). The planted fault with a servo filter capacitor 16 times too large reads 38 to 39° at tt, ss and ff (`signoff sim` of trigen_loop on a patched copy, schematic, with the ramp source of now) and fails trigen_pm.
@@ -63,7 +65,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | bridge_overlap_battery at 2.7 and 5.0 V | 0 ns | 0 | 0 | met |
 | cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.1 ns (ss) | met |
 | cmp_offset_035, _090, _145: offset sigma at 0.35, 0.9 and 1.45 V CM, 30 samples | ≤ 3 mV | 6.09, 4.02, 4.72 mV | | missed, pending |
-| centre_offset: integrators' common mode less the triangle's mean, sigma of 30 samples | ≤ 3.6 mV | 11.7 mV (`signoff sim` of centre at 30a4a0b, extracted OTA) | | missed, pending: the OTA's CMFB pair alone gives 11.6 mV |
+| centre_offset: integrators' common mode less the triangle's mean, sigma of 30 samples | ≤ 3.6 mV | 1.81 mV (`signoff sim` of centre at 30cddf3, extracted OTA) | | met |
 | ota_cm_range: gain over 0.90 to 1.60 V input CM, VDDA 1.71 V | ≤ 1 dB | | 0.33 dB (ss, 85 °C) | met |
 | clip_recovery: 4 kHz at twice full scale, 2.7 V (ss) | ≤ 10 µs | 12.5 µs by hand | 22.5 µs (ss) | missed, pending |
 | mute_returns_efficiency, _power, _ripple, _clipping | 0 | 1, 0, 0 (clipping at ss only) | 1 (efficiency, tt; ripple, ss, -20 °C) | missed, pending for efficiency and ripple |
@@ -84,7 +86,7 @@ en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µ
 |---|---|
 | spice/bias.spice | VREF across Rref by an amplifier, mirrored to trigen, ota and both cmp |
 | spice/trigen.spice | ±I into Ctri switched by tri_clk from low-voltage cascode sources, level servo, clock watchdog (clk_ok), precharge to VREF, follower that copies the triangle's filtered mean to the OTA's common-mode reference (tri_cm) |
-| spice/ota.spice | fully differential two-stage OTA, NMOS folded cascode, class-AB output, CMFB; drawn by scripts/ota_layout.tcl |
+| spice/ota.spice | fully differential two-stage OTA, NMOS folded cascode, class-AB output, CMFB with an integrating trim path; drawn by scripts/ota_layout.tcl |
 | spice/loopnet.spice | Rin, Rfb, capacitive T, Ccm, the hold path used during mute, integrator clamps |
 | spice/cmp.spice | continuous-time PWM comparator, used twice |
 | rtl/ctrl.sv | divide-by-two, enable synchroniser, mute pattern, hand-over, hold |

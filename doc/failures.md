@@ -14,6 +14,11 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **ota_pm_extracted failed with "loopnet has no layout yet".** Listing the feedback network as a cell without a layout kept the row on the schematic. The network now reaches the bench through `[spice] include` in signoff/ota.toml, and only the OTA is a cell there.
 - **Both ends of the input pair's diffusion were Minp.** The pair was ABBA ABBA ABBA on one diffusion with its dummies on diffusions of their own, so Minp alone took the edge stress and fold_p both outer drain junctions. The extracted netlist of `make core` at e1db793 showed 11.6 um² of drain on fold_p against 8.7 um² on fold_n, and the CMFB pair (ABBA ABBA) had cm_ctrl on both ends in the same way. The edge stress itself cannot be seen there, because Magic extracts no sa or sb. Dummy gates on the same diffusion were considered and not drawn, since a dummy beside a fold_p strip either stays on fold_p or leaks into it. The input pair is now ABBAAB and BAABBA on two diffusions, and the CMFB pair AABB and BBAA, which keeps the common centroid and gives each device two edge fingers and equal drain junctions (11.6 um² on fold_p and on fold_n). `make core` at 47c0abc passes (DRC clean in Magic and KLayout, LVS match) with ota_pm_extracted at 70.5, 71.4 and 68.4 degrees at tt, ss and ff on the extracted layout (70.5, 71.5 and 68.4 before).
 
+- **The integrators' output common mode sat 11.6 mV (sigma) off the OTA's vcm pin.** The centre bench over 30 mismatch samples at tt (`signoff sim` of centre at 30a4a0b, extracted OTA) read 11.7 mV of sigma for the common mode less the triangle's mean, of which the CMFB alone gave 11.6 mV and -5.0 mV of mean (12.0 mV on the schematic). The CMFB was a pair into diode loads, with cm_ctrl mirrored 1:1 into the ctrl sinks, so in steady state cm_ctrl carried whatever current balanced the fold nodes, and every mismatch among the fold sources, the input pair's tail and the sinks reached the output divided only by the pair's transconductance (about 140 uS). A linear sensitivity run showed it (each device's gate moved by 1 mV in the operating point of the OTA in its network at tt, vcm at 0.9 V, schematic, each output shift scaled by the kit's threshold sigma for the device's area). The largest parts were the pmos fold reference, XMbiasp 6.1 mV and XMrefp 5.4 mV, which set all 40 uA of fold current against the nmos sinks. The error pair gave 2.4 mV for each device, XMcmbias 2.1, XMcmbiasref 1.6, each input tail half 1.6, each fold source 1.4, XMcmtail 1.2, XMcmctrl 1.1 and each fixed sink 1.05 mV, 10.2 mV root sum in all, with a systematic -7.5 mV. Two attempts:
+  1. The error pair as a 5T amplifier (lvt pmos of 80 um2 at L = 2 um, 1 uA a side, long nmos mirror load) whose output drove the ctrl sinks, with a series 48 kohm and 3.3 pF to agnd on that node for the loop's zero. The sensitivity run read 1.85 mV, but the CM loop had the amplifier's mirror pole and the sinks' gate capacitance on a high-impedance node. ota_loop read 50.2, 54.2 and 43.5 degrees of CM margin at tt, ss and ff (schematic), and with the sinks back at w = 4 um, l = 4 um (w = 2, l = 2 cost 1.6 dB of A0) 43.6, 46.9 and 37.7. Sweeps of the resistor (32 to 144 kohm), the capacitor (3.3 to 6.2 pF) and the sinks found no set above about 50 degrees at all three corners without a much larger capacitor, so it was taken back. The same circuit showed an asymmetric AC solution at tt, where ota_loop read 52 degrees of differential margin against 76 with KLU or with rshunt set, so the sparse solver's ordering from 1 Hz can mislead on such a node.
+  2. The diode-load pair stays as the fast path, and a slow integrating trim path is added. This is the design now. A second 5T amplifier on the same inputs (XMtrimsense and XMtrimref, lvt pmos of 80 um2 at L = 2 um, 1 uA tail, loads of w = 4 um, l = 10 um) integrates on 1.6 pF (XCtrim) at cm_trim, and XMtrim takes about 2 uA out of cm_ctrl at balance. The fast tail went from 10 to 15 uA, so that cm_ctrl still gives each ctrl sink 5 uA with the trim current taken out. The trim path has a DC gain of several hundred and hands over to the fast path near 300 kHz, so the fold currents' mismatch is divided by that gain and only the trim pair and its loads are left. A first cut at 0.5 uA with loads of w = 1 um, l = 20 um read 1.73 mV in the sensitivity run and 1.79 mV of CMFB sigma in the centre bench (schematic, at 37cd205), but those loads could not be drawn as a common centroid with dummies within the block's width, so the loads became 10 um long and the current 1 uA (1.80 mV in the sensitivity run, trim pair 1.2 mV and trim loads 0.43 mV a device, systematic 0.02 mV).
+  With `make core` at 30cddf3 (SIGNOFF PASS, extracted layout) ota_pm_extracted reads 69.9, 70.9 and 67.8 degrees at tt, ss and ff, and the CMFB 68.9, 71.3 and 66.1 degrees with its crossover at 2.8 to 3.3 MHz. ota_cm reads 0.33 dB at worst (ss, 85 C) and the supply current is 170, 149 and 191 uA (`signoff sim` of ota_loop and ota_cm on signoff/torrent_bridge.toml at 30cddf3, extracted). The output common mode at ss, -20 C and 1.71 V is 0.89996 V against 0.9 V at vcm (operating point of the ota_loop deck of that run, extracted), with 0.18 V across the trim tail. The centre bench reads 1.81 mV of sigma and 1.44 mV of mean, the CMFB alone 1.89 mV and 0.13 mV, and trigen's follower 1.18 mV (`signoff sim signoff/torrent_bridge.toml centre --corner tt -j 2` at 30cddf3, 30 samples, extracted OTA).
+
 ## loopnet
 
 - **Input common-mode ripple of 0.166 V pp at ff and 5.0 V** with 24.7 pF of Ccm. Ccm is now four units (32.9 pF) on each input, which gives 0.142 V pp.
@@ -52,7 +57,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
   1. An integrating level servo, so the mean itself sits on VREF. tri already integrates, so it has to be a PI servo, and its integral zero must sit well under the servo's crossover (about 17 kHz) to keep trigen_pm. The slow mode then settles with a time constant of 60 us or more, so a sample needs 500 us or more to settle to a millivolt, which a CI bench of 30 samples cannot afford, and the integrator's pair adds its own offset. Not built.
   2. The integrators' common mode follows the triangle's own mean. This is the design now. A follower in trigen (a 5T amplifier with a 32 um2 standard-Vt nmos pair in weak inversion and long lvt pmos loads, about 0.14 uA, 5 pF on its output, pole near 60 kHz) copies lp onto tri_cm, and tri_cm drives the OTA's vcm pin in place of VREF. lp carries the mean with the 400 kHz ripple cut by the servo filter, and the follower's gate adds little to lp, so trigen_loop reads 60.8, 60.7 and 60.9 degrees at tt, ss and ff against 62.6, 62.3 and 63.1 before, and the planted servo filter fault still reads 38.4, 38.0 and 39.3 degrees (`signoff sim` of trigen_loop, schematic, at 30a4a0b). tri_cm is held at VREF while the bias is off, as tri is. The first cut took its tail from two w = 0.42 um, l = 20 um devices in series, and the trigen bench found no operating point at ss at either temperature; four w = 1 um devices in series converge.
 
-  The bench centre (bias, trigen, the extracted OTA in its network with the bridge outputs held at VBAT/2 and hold on) reads the offset that is left, the integrators' output common mode less the triangle's mean, from 60 to 80 us. Over 30 mismatch samples at tt (`signoff sim` of centre, at 30a4a0b, 344 CPU s) the triangle's mean has a sigma of 49 mV and the offset 11.7 mV, against the 3.6 mV of the row centre_offset. The follower adds 1.2 mV of sigma and 1.3 mV of mean. The rest, 11.6 mV of sigma and -5.0 mV of mean, is the OTA's own CMFB (12.0 mV with the OTA's schematic), whose pair XMcmsense and XMcmref are lvt pmos of 20 um2 at L = 0.5 um. That alone breaks the row, so it stands in signoff/pending until the OTA's CMFB pair is redrawn. At three sigma it is still 35 mV, against the 97 mV of headroom at 2.7 V, so full scale no longer clips. The triangle's mean itself is as before, so its vertices still come closer to the watchdog's thresholds on some samples. With the follower the trigen bench reads 0.541 to 0.958 V of amplitude, at most 0.17 % of slope mismatch and at most 1.38 % of slope range (`signoff sim`, tt, ss and ff at -20 and 85 C, schematic, at 30a4a0b), and clkstop reads 2.57 us of clock_watchdog and 0.146 mA of clock_loss_current (ss and ff). The power bench on the two samples furthest from VREF holds full scale (doc/crossings.md).
+  The bench centre (bias, trigen, the extracted OTA in its network with the bridge outputs held at VBAT/2 and hold on) reads the offset that is left, the integrators' output common mode less the triangle's mean, from 60 to 80 us. Over 30 mismatch samples at tt (`signoff sim` of centre, at 30a4a0b, 344 CPU s) the triangle's mean has a sigma of 49 mV and the offset 11.7 mV, against the 3.6 mV of the row centre_offset. The follower adds 1.2 mV of sigma and 1.3 mV of mean. The rest, 11.6 mV of sigma and -5.0 mV of mean, is the OTA's own CMFB (12.0 mV with the OTA's schematic), whose pair XMcmsense and XMcmref are lvt pmos of 20 um2 at L = 0.5 um. That alone breaks the row, so it stands in signoff/pending until the OTA's CMFB pair is redrawn. The CMFB has since gained an integrating trim path, and the row is met (ota, above). At three sigma it is still 35 mV, against the 97 mV of headroom at 2.7 V, so full scale no longer clips. The triangle's mean itself is as before, so its vertices still come closer to the watchdog's thresholds on some samples. With the follower the trigen bench reads 0.541 to 0.958 V of amplitude, at most 0.17 % of slope mismatch and at most 1.38 % of slope range (`signoff sim`, tt, ss and ff at -20 and 85 C, schematic, at 30a4a0b), and clkstop reads 2.57 us of clock_watchdog and 0.146 mA of clock_loss_current (ss and ff). The power bench on the two samples furthest from VREF holds full scale (doc/crossings.md).
 
 ## predrv
 
@@ -78,6 +83,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **CI ran out of time on a slower machine.** There the channel simulated at about 3.9 CPU seconds per microsecond alone (the first 60 us of the ripple bench at tt took 232 s), and slower with eight runs side by side, so the 420 and 540 us records passed signoff's 30 minutes a run and CI stopped after 98 minutes. The tone now starts at 100 us, after hand-over, so that ctrl does not wait for a zero crossing of a full-scale tone, and each record ends 290 us after it (400 us in all, from 420 and 540); start-up runs for 160 us. The long benches have 60 minutes a run.
 - **Shoot-through read 14.6 pC with no overlap.** The product of the two supply currents counted the charge of the off device's output capacitance. The bridge bench now counts only while both gates are past their thresholds.
 - **Bridge Ron read wrong at ss.** 10 mA through a 100 um PMOS left the linear region. The bench now uses 50 mA through the whole bridge.
+- **ota_loop read a notch of the feedback network as the loop crossover.** The network's feedback factor has a notch near 2.2 kHz (about -79 dB at ff), where the loop gain dipped to about 1 dB with the OTA before the trim path (schematic). With the CMFB trim path the output common mode sits 7 mV closer to vcm, the clamps in loopnet move a little, and at ff the dip reached -0.14 dB (schematic), so the first fall through 0 dB was taken at 2.2 kHz and the bench printed 214 degrees. The bench now takes the last fall, the loop's real crossover near 7 MHz, which reads 73.4 degrees at ff on the schematic for both OTAs.
 - **ota_loop moved the OTA input common mode to 1.125 V.** The first bench drove hold high to get a DC path. It now keeps hold low (the run state) and centres the outputs with a servo behind the loop break.
 - **Triangle phase margin read wrong.** The first version subtracted the low-frequency phase. It is now 180 degrees plus the phase at crossover.
 - **trigen_loop read a ringing servo as well damped.** It recorded 80 us after its 1 pC step and took the final value from the last four periods, which on a servo that rings for 300 us still fall toward the first undershoot. With the planted fault below it read 66.8 degrees at tt where the repaired bench reads 41.5. The bench now waits 350 us before the step, so that even a ringing servo has left its start-up, and records 440 us after it, and torrentmeas.bench prints no margin unless the per-period mean has settled (the last 16 periods within 1 % of the peak deviation of their final value, and that final value within 1 % of the level before the step, since a charge step leaves the equilibrium where it was).
