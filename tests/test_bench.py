@@ -7,7 +7,8 @@ from torrentmeas import bench, raw
 VBAT = 3.6
 
 
-def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6):
+def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6,
+                alternate=(0.0, 0.0)):
     base = bd_channel(0.45, tone=4e3, depth=depth, step=5e-9, periods=periods)
     time = base["time"]
     # mute for the first 10 us (or until handover), then hand-over
@@ -16,6 +17,10 @@ def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_ba
         # falls back to mute for one carrier period
         hold[(time >= hold_back) & (time < hold_back + 2.5e-6)] = 1.8
     outp, outn = VBAT * base["outp"] + offset, VBAT * base["outn"]
+    # outp moves up and down by turns from one carrier period to the next, by alternate[0] until 45 us
+    # and alternate[1] after it
+    turn = np.where(np.floor(time * 400e3 + 1e-6) % 2 == 0, 1.0, -1.0)
+    outp = outp + turn * np.where(time < 45e-6, alternate[0], alternate[1])
     if settle_at is not None:
         # the offset decays to nothing at settle_at, so the output settles there
         outp = np.where(time < settle_at, outp, VBAT * base["outp"])
@@ -141,3 +146,31 @@ def test_startup_fails_when_mute_ends_early(tmp_path, capsys, supplies):
     path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0)
     assert bench.main(["startup", "--raw", str(path)]) == 1
     assert "within 20 us of en" in capsys.readouterr().err
+
+
+# The idle record runs from 20 to 70 us here: hand-over at 10 us, then SETTLE.
+@pytest.mark.parametrize("alternate, step_mv", [((0.004, 0.004), 8.0), ((0.002, 0.006), 12.0), ((0.006, 0.002), 12.0)])
+def test_idle_alternation_of_a_known_output(tmp_path, capsys, supplies, alternate, step_mv):
+    path = channel_raw(tmp_path / "channel.raw", depth=0.0, alternate=alternate)
+    assert bench.main(["idle", "--raw", str(path)]) == 0
+    assert figures(capsys)["alternation_mv"] == pytest.approx(step_mv, rel=1e-2)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.012, -0.012])
+def test_idle_alternation_of_a_steady_output(tmp_path, capsys, supplies, offset):
+    path = channel_raw(tmp_path / "channel.raw", depth=0.0, offset=offset)
+    assert bench.main(["idle", "--raw", str(path)]) == 0
+    assert figures(capsys)["alternation_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_idle_alternation_of_a_short_run_fails(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", depth=0.0, periods=0.25, alternate=(0.004, 0.004))
+    assert bench.main(["idle", "--raw", str(path)]) == 1
+    assert "before 20 carrier periods" in capsys.readouterr().err
+
+
+def test_idle_alternation_of_a_truncated_raw_fails(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", depth=0.0, alternate=(0.004, 0.004))
+    path.write_bytes(path.read_bytes()[:-100])
+    assert bench.main(["idle", "--raw", str(path)]) == 1
+    assert "truncated" in capsys.readouterr().err

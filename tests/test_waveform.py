@@ -60,3 +60,14 @@ def test_mean_window():
 def test_backwards_time_fails():
     with pytest.raises(MeasureError):
         waveform.check([0, 2, 1], [0, 0, 0])
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.003, -0.004, 0.001], [0.001, -0.004, 0.003, 0.0]])
+def test_largest_step_either_order(values):
+    assert waveform.largest_step(values) == pytest.approx(0.007)
+
+
+@pytest.mark.parametrize("values", [[0.002], [0.001, float("nan"), 0.002]])
+def test_largest_step_needs_two_finite_values(values):
+    with pytest.raises(MeasureError):
+        waveform.largest_step(values)

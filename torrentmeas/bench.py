@@ -83,6 +83,14 @@ class Channel:
         bounds = bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
         return waveform.count_bad_periods(bounds, self.logic_edges("outp", self.vbat), self.logic_edges("outn", self.vbat))
 
+    def alternation(self, start, stop):
+        """Largest change of the output's mean from one carrier period to the next, from start to stop."""
+        bounds = self.periods()
+        bounds = bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
+        if bounds.size < 3:
+            raise MeasureError("the record holds fewer than two whole carrier periods")
+        return waveform.largest_step(waveform.period_means(self.time, self["outp"] - self["outn"], bounds))
+
 
 def tone_figures(channel, tone):
     start, stop = channel.record(tone)
@@ -127,7 +135,8 @@ def idle(channel, tone):
         raise MeasureError("the run ends before 20 carrier periods after settling")
     battery, analog = channel.supply_power(start, stop)
     bad, periods = channel.bad_periods(start, stop)
-    return {"idle_mw": (battery + analog) * 1e3, "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "bad_periods": bad}
+    return {"idle_mw": (battery + analog) * 1e3, "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "bad_periods": bad,
+            "alternation_mv": channel.alternation(start, stop) * 1e3}
 
 
 def offset(channel, tone):

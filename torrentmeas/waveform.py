@@ -84,6 +84,16 @@ def period_means(time, signal, boundaries):
     return np.array([mean(time, signal, left, right) for left, right in zip(boundaries[:-1], boundaries[1:])])
 
 
+def largest_step(values):
+    """Largest absolute difference between adjacent values, such as the means of adjacent carrier periods."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a step between adjacent values needs at least two of them")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is a NaN or infinity")
+    return float(np.abs(np.diff(values)).max())
+
+
 def bad_period_mask(boundaries, *edge_sets):
     """For each carrier period (between consecutive boundaries), whether any output has other than
     one rising and one falling edge in it. edge_sets holds (rising, falling) pairs, one for each output."""
