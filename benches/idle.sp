@@ -3,6 +3,10 @@
 .include channel.inc
 .control
 set filetype=binary
+* A tighter truncation check than the other channel decks. At ngspice's trtol of 7 one step could
+* hold a comparator edge and the bridge edge after it, which dropped the pre-driver's 5.4 ns on that
+* side, and near zero input the per-period means alternated by up to 42 mV at ff (doc/failures.md).
+option trtol=2
 tran 10n 118u 0 50n
 write channel.raw
 .endc

@@ -61,7 +61,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 | ff, -20 °C | 1.80 / 1.77 / 2.12 ns | 1.75 / 1.89 / 2.22 ns |
 | ff, 85 °C | 1.92 / 1.89 / 2.24 ns | 1.89 / 2.00 / 2.41 ns |
 
-- **The start-up row gave no figure at ff once the pre-driver took its VDDA-referenced timing** (clean-clone CI run at f9abd95). After hand-over the output's per-period mean at ff (5.0 V, 85 °C) wobbles in pairs of opposite sign by up to 22 mV, so it never stays within the 20 mV band that the architecture sets for start-up. The same run with the pre-driver before that change (`signoff sim`, ff) wobbled by up to 20.0 mV and passed at 46 us only because its last ten periods stayed inside the band. The wobble is not explained yet. The row stands in signoff/pending, and the pre-driver keeps the new timing, which holds the dead time at both battery ends.
+- **The start-up row gave no figure at ff once the pre-driver took its VDDA-referenced timing** (clean-clone CI run at f9abd95). After hand-over the output's per-period mean at ff (5.0 V, 85 °C) wobbles in pairs of opposite sign by up to 22 mV, so it never stays within the 20 mV band that the architecture sets for start-up. The same run with the pre-driver before that change (`signoff sim`, ff) wobbled by up to 20.0 mV and passed at 46 us only because its last ten periods stayed inside the band. The row stood in signoff/pending, and the pre-driver kept the new timing, which holds the dead time at both battery ends. The wobble turned out to be the simulator's, not the pre-driver's (Simulator set-ups tried, The start-up wobble at ff).
 
 ## Benches and measurement
 
@@ -225,3 +225,22 @@ The benches now run with bypass. ota_loop and ota_cm turn it off before each ope
 ### The clean-clone run at f9abd95
 
 The clean-clone CI run at f9abd95 (bypass, 40 minutes 50 seconds) returned to mute twice in 14 tone and clipping runs (the efficiency run at tt and the ripple run at ss, -20 °C), and its ripple run at tt, -20 °C read 3 bad periods with no return at all. There ctrl's divider flop missed one toggle at the clock edge at 245.00 µs, in a 0.38 ns step, so tri_clk stayed low for a whole clock period, tri ramped on down to 0.04 V, and outn made no edge for three carrier periods while the level servo brought tri back. A real flop toggles at every edge, so this is the same simulator state as the returns, in another latch of ctrl, and the switching row stands in signoff/pending with them.
+
+### The start-up wobble at ff
+
+The start-up bench at ff (5.0 V, 1.89 V, 85 °C, `signoff sim` at e1db793, schematic except the extracted OTA) gave no figure, because after hand-over the output's per-period mean never stayed within its 20 mV band. The means of the 17 periods after hand-over read 12.5, -13.3, 7.2, -0.1, -0.0, -0.0, -2.5, 0.1, 0.0, 0.0, 20.2, -16.1, -22.3, 19.6, 0.0, -18.1 and 17.9 mV, against at most ±8 mV at tt and ss. At 5.0 V a mean of 20 mV is a differential pulse of 10 ns in one carrier period. The idle bench showed the same at ff (alternation_mv of 39.7 mV at 5.0 V and 5.0 mV at 3.6 V, `signoff sim` of idle at ff on the same commit).
+
+The deck that signoff wrote was run again by ngspice with both comparators' inner nodes, ctrl's mux outputs, the pre-driver gates and both outputs saved, and each ramp was timed from tri's crossing of vop and von through cmp_p and cmp_n, pwm_p and pwm_n to outp and outn. The delay from pwm to the bridge output read either 5.4 ns or -0.1 ns, and 50 of the 76 edges after hand-over read the latter. No pre-driver passes an edge through its buffers and its break-before-make in -0.1 ns. Each of those edges lay inside one accepted step of 5 to 10 ns in which the comparator output, the mux, the pre-driver's gate and the bridge output all switched, so they read as simultaneous. For example, in the step from 96,913.7 to 96,919.0 ns cmp_p rose and outp went from 0 to 4.98 V. cmp_n crossed 1.7 ns later, by then in steps of 0.1 ns, and outn rose the full 5.4 ns after pwm_n, so a 1.7 ns difference at the comparators' inputs became 10.2 ns at the outputs. When both crossings fell into one such step, both outputs switched in it and no pulse came out at all, which the loop saw as a dead zone near zero input and hunted across. At idle the comparators cross about 40 ns before the clock's falling edge on the rising ramp and 40 ns after it on the falling ramp. The rising ramp's crossings always fell in a step of 9.0 to 9.7 ns, and the falling ramp's, where ngspice was still growing the step again from the clock edge's breakpoint, in steps of 0.04 to 5.6 ns. The truncation check at trtol = 7 passed those steps.
+
+Each diagnosis was run on a scratch copy of that deck, three side by side with other runs on the machine:
+
+| Change | Accepted points | Largest change of the mean between adjacent periods | Pre-driver delay, pwm to output | CPU s |
+|---|---|---|---|---|
+| none (Gear, bypass, trtol = 7, 50 ns ceiling) | 13,693 | 41.8 mV | -0.11 to 5.46 ns | 186 |
+| cmp_n on an ideal 10 µA bias and an ideal copy of tri | 14,777 | 37.8 mV | -0.11 to 5.47 ns | 247 |
+| trtol = 3 | 20,795 | 3.4 mV | 2.52 to 5.45 ns | 289 |
+| trtol = 2 | 26,458 | 2.2 mV | 5.39 to 5.45 ns | 372 |
+| trtol = 1 | 33,437 | 2.6 mV | 5.42 to 5.44 ns | 429 |
+| 5 ns step ceiling | 34,472 | 2.4 mV | 4.08 to 5.46 ns | 391 |
+
+Giving one comparator its own bias and its own triangle left the alternation and the one-step edges as they were, so neither kickback into the shared tri nor the shared bias line is the path. With a tighter truncation check every edge took its real delay and the means stayed within ±2 mV. At trtol = 3 some edges still lost up to 2.9 ns. trtol = 2 is the loosest setting that gave every edge of this run its 5.4 ns, so the idle and start-up decks now set it before their transient. No circuit was changed. The two decks cost about twice the accepted points of before, and the tone decks keep trtol = 7, whose per-edge error of up to one step stays in their figures as before.
