@@ -29,7 +29,7 @@ Every figure below comes from one clean-clone run of `.ci/run` at commit f9abd95
 | switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 3, 0 | 3 (tt, -20 °C) | missed, pending: a missed toggle of ctrl's divider flop in simulation (handover_flip) |
 | offset: 10 mismatch samples | ≤ 20 mV | | 8.18 mV | met |
 | idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.75 mW | (tt only) | met |
-| startup: power-up, then en to settled output | ≤ 200 µs | 46.0 µs | no figure at ff (46.0 µs at ss) | missed, pending: the output's per-period mean wobbles by up to 22 mV at ff |
+| startup: power-up, then en to settled output | ≤ 200 µs | 46.0 µs | no figure at ff (46.0 µs at ss) | missed in that run: the output's per-period mean wobbled by up to 22 mV at ff, a simulator artefact since removed (below) |
 | ota_pm: OTA loop in its network, extracted | ≥ 60° | 70.5° | 68.4° (ff) | met |
 | ota_cm_pm: CMFB loop, extracted | ≥ 45° | 79.5° | 77.4° (ff) | met |
 | trigen_pm: V-to-I loop and level servo | ≥ 45° | 62.6° | 62.3° (ss) | met |
@@ -69,7 +69,11 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 
 The THD figures above are single 4 kHz periods of transistor-level runs, whose per-edge timing is limited by the simulator's step. They are not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
-The comparator's offset sigma misses the architecture's 3 mV budget at each of the three rows of our own that hold it (cmp_offset_035, cmp_offset_090 and cmp_offset_145, 30 mismatch samples at tt), and they stand in signoff/pending. A folded cascode with one mirror in the signal path reached 2.05 mV but bent the triangle's ramp by 3.3 % at ss, 85 °C, so it was taken back (doc/failures.md, cmp). doc/crossings.md gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
+The comparator's offset sigma misses the architecture's 3 mV budget at each of the three rows of our own that hold it (cmp_offset_035, cmp_offset_090 and cmp_offset_145, 30 mismatch samples at tt), and they stand in signoff/pending. A folded cascode with one mirror in the signal path reached 2.05 mV but bent the triangle's ramp by 3.3 % at ss, 85 °C, so it was taken back (doc/failures.md, cmp).
+
+That run's start-up row had no figure at ff because, after hand-over, the output's per-period mean alternated between adjacent carrier periods by up to 42 mV at 5.0 V (the idle bench at ff read the same). The alternation came from the simulator, not from a coupling in the circuit. At ngspice's trtol of 7 a single step of 5 to 10 ns could hold a comparator edge and the bridge edge after it, so that side lost its 5.4 ns of pre-driver delay, and near zero input the loop hunted across the dead zone this made (doc/failures.md, The start-up wobble at ff). The idle and start-up decks now set trtol = 2. `signoff sim` at 2766a05 (schematic except the extracted OTA) reads a settle_us of 46.0 µs at tt, ss and ff, and the row of our own idle_alternation (at most 10 mV between the means of adjacent carrier periods over the idle record, at each corner's own battery) reads 2.20, 1.20 and 3.74 mV at tt, ss and ff, against 39.7 mV at ff with trtol = 7. The idle power at tt reads 0.728 mW in place of 0.75 mW. Each run of the two decks costs about 60 % more (about 400 CPU s in place of 259 s for an idle run), and the new row adds idle runs at tt, ss and ff to CI.
+
+doc/crossings.md gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
 
 ## Operation
 
@@ -112,7 +116,7 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state is rare but not gone. The clean-clone CI run returned to mute twice in 14 tone and clipping runs, and in its ripple run at tt, -20 °C ctrl's divider flop missed one toggle, which left 3 bad carrier periods. Runs of one deck repeat their returns to the nanosecond, and those taken apart with saved nodes were a latch of ctrl flipping in the step where a comparator output starts to switch (doc/failures.md). It stands in signoff/pending (handover_flip), with the switching row and the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state is rare but not gone. The clean-clone CI run returned to mute twice in 14 tone and clipping runs, and in its ripple run at tt, -20 °C ctrl's divider flop missed one toggle, which left 3 bad carrier periods. Runs of one deck repeat their returns to the nanosecond, and those taken apart with saved nodes were a latch of ctrl flipping in the step where a comparator output starts to switch (doc/failures.md). It stands in signoff/pending (handover_flip), with the switching row and the rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and mute_returns_clipping, which hold every run to none.
 
 Each tone record is the mute (16 carrier periods, hand-over 45 µs after t = 0), 10 µs of settling after hand-over (the start-up bench settles 2.5 µs after it) and one 4 kHz period, with the tone starting as the mute ends, so the tone benches run 325 µs. Offset and idle take 20 carrier periods after the same settling, 118 µs in all, and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 115 µs.
 

@@ -244,3 +244,5 @@ Each diagnosis was run on a scratch copy of that deck, three side by side with o
 | 5 ns step ceiling | 34,472 | 2.4 mV | 4.08 to 5.46 ns | 391 |
 
 Giving one comparator its own bias and its own triangle left the alternation and the one-step edges as they were, so neither kickback into the shared tri nor the shared bias line is the path. With a tighter truncation check every edge took its real delay and the means stayed within ±2 mV. At trtol = 3 some edges still lost up to 2.9 ns. trtol = 2 is the loosest setting that gave every edge of this run its 5.4 ns, so the idle and start-up decks now set it before their transient. No circuit was changed. The two decks cost about twice the accepted points of before, and the tone decks keep trtol = 7, whose per-edge error of up to one step stays in their figures as before.
+
+With trtol = 2 in both decks, `signoff sim` at 2766a05 (schematic except the extracted OTA) reads a settle_us of 46.0 µs at tt, ss and ff, the first carrier period after hand-over, and the means at ff stay within -1.3 to 1.2 mV after hand-over (-0.8, 1.2, -0.1, -0.5, 1.1, -0.6, -1.3, -0.5, 0.4, -0.7, -0.8, 1.2, -1.0, -0.8, 0.7, -0.5 and 0.2 mV). The idle bench's alternation_mv, the largest change of the mean between adjacent carrier periods over the idle record, reads 2.20, 1.20 and 3.74 mV at tt, ss and ff at each corner's own battery, against 39.7 mV at ff before, and the row idle_alternation holds it to 10 mV. A start-up run took 300 to 340 CPU s and an idle run 390 to 420 CPU s, three side by side, against about 190 and 240 s with trtol = 7.
