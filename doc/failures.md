@@ -228,9 +228,9 @@ The clean-clone CI run at f9abd95 (bypass, 40 minutes 50 seconds) returned to mu
 
 ### The start-up wobble at ff
 
-The start-up bench at ff (5.0 V, 1.89 V, 85 °C, `signoff sim` at e1db793, schematic except the extracted OTA) gave no figure, because after hand-over the output's per-period mean never stayed within its 20 mV band. The means of the 17 periods after hand-over read 12.5, -13.3, 7.2, -0.1, -0.0, -0.0, -2.5, 0.1, 0.0, 0.0, 20.2, -16.1, -22.3, 19.6, 0.0, -18.1 and 17.9 mV, against at most ±8 mV at tt and ss. At 5.0 V a mean of 20 mV is a differential pulse of 10 ns in one carrier period. The idle bench showed the same at ff (alternation_mv of 39.7 mV at 5.0 V and 5.0 mV at 3.6 V, `signoff sim` of idle at ff on the same commit).
+The start-up bench at ff (5.0 V, 1.89 V, 85 °C, `signoff sim` at e1db793, schematic except the extracted OTA) gave no figure, because after hand-over the output's per-period mean never stayed within its 20 mV band. The means of the 17 periods after hand-over read 12.5, -13.3, 7.2, -0.1, -0.0, -0.0, -2.5, 0.1, 0.0, 0.0, 20.2, -16.1, -22.3, 19.6, 0.0, -18.1 and 17.9 mV, against at most ±8 mV at tt and ss. At 5.0 V a mean of 20 mV is a differential pulse of 10 ns in one carrier period. The idle bench showed the same at ff (alternation_mv of 39.7 mV at 5.0 V and 5.0 mV at 3.6 V, `signoff sim` of idle at ff at 20389b7, whose decks are those of e1db793).
 
-The deck that signoff wrote was run again by ngspice with both comparators' inner nodes, ctrl's mux outputs, the pre-driver gates and both outputs saved, and each ramp was timed from tri's crossing of vop and von through cmp_p and cmp_n, pwm_p and pwm_n to outp and outn. The delay from pwm to the bridge output read either 5.4 ns or -0.1 ns, and 50 of the 76 edges after hand-over read the latter. No pre-driver passes an edge through its buffers and its break-before-make in -0.1 ns. Each of those edges lay inside one accepted step of 5 to 10 ns in which the comparator output, the mux, the pre-driver's gate and the bridge output all switched, so they read as simultaneous. For example, in the step from 96,913.7 to 96,919.0 ns cmp_p rose and outp went from 0 to 4.98 V. cmp_n crossed 1.7 ns later, by then in steps of 0.1 ns, and outn rose the full 5.4 ns after pwm_n, so a 1.7 ns difference at the comparators' inputs became 10.2 ns at the outputs. When both crossings fell into one such step, both outputs switched in it and no pulse came out at all, which the loop saw as a dead zone near zero input and hunted across. At idle the comparators cross about 40 ns before the clock's falling edge on the rising ramp and 40 ns after it on the falling ramp. The rising ramp's crossings always fell in a step of 9.0 to 9.7 ns, and the falling ramp's, where ngspice was still growing the step again from the clock edge's breakpoint, in steps of 0.04 to 5.6 ns. The truncation check at trtol = 7 passed those steps.
+The deck that signoff wrote was run again by ngspice with both comparators' inner nodes, ctrl's mux outputs, the pre-driver gates and both outputs saved, and each ramp was timed from tri's crossing of vop and von through cmp_p and cmp_n, pwm_p and pwm_n to outp and outn. The delay from pwm to the bridge output read either 5.4 ns or -0.1 ns, and 50 of the 76 edges after hand-over read the latter. No pre-driver passes an edge through its buffers and its break-before-make in -0.1 ns. Each of those edges lay inside one accepted step of 5 to 10 ns in which the comparator output, the mux, the pre-driver's gate and the bridge output all switched, so they read as simultaneous. For example, in the step from 96,913.7 to 96,919.0 ns cmp_p rose and outp went from 0 to 4.98 V. cmp_n crossed 1.7 ns later, by then in steps of 0.1 ns, and outn rose the full 5.4 ns after pwm_n, so a 1.7 ns difference at the comparators' inputs became 10.2 ns at the outputs. When both crossings fell into one such step, both outputs switched in it and no pulse came out at all, which the loop saw as a dead zone near zero input and hunted across. At idle the comparators cross about 40 ns before the clock's falling edge on the rising ramp and 40 ns after it on the falling ramp. All but two of the rising ramp's crossings fell in a step of 9.0 to 9.7 ns, and the falling ramp's, where ngspice was still growing the step again from the clock edge's breakpoint, in steps of 0.04 to 5.6 ns. The truncation check at trtol = 7 passed those steps.
 
 Each diagnosis was run on a scratch copy of that deck, three side by side with other runs on the machine:
 
@@ -243,6 +243,6 @@ Each diagnosis was run on a scratch copy of that deck, three side by side with o
 | trtol = 1 | 33,437 | 2.6 mV | 5.42 to 5.44 ns | 429 |
 | 5 ns step ceiling | 34,472 | 2.4 mV | 4.08 to 5.46 ns | 391 |
 
-Giving one comparator its own bias and its own triangle left the alternation and the one-step edges as they were, so neither kickback into the shared tri nor the shared bias line is the path. With a tighter truncation check every edge took its real delay and the means stayed within ±2 mV. At trtol = 3 some edges still lost up to 2.9 ns. trtol = 2 is the loosest setting that gave every edge of this run its 5.4 ns, so the idle and start-up decks now set it before their transient. No circuit was changed. The two decks cost about twice the accepted points of before, and the tone decks keep trtol = 7, whose per-edge error of up to one step stays in their figures as before.
+Giving one comparator its own bias and its own triangle left the alternation and the one-step edges as they were, so neither kickback into the shared tri nor the shared bias line is the path. With a tighter truncation check every edge took its real delay and the means stayed within ±2 mV. At trtol = 3 some edges still lost up to 2.9 ns. trtol = 2 is the loosest of the settings tried that gave every edge of this run its 5.4 ns, so the idle and start-up decks now set it before their transient. No circuit was changed. The two decks cost about twice the accepted points of before, and the tone decks keep trtol = 7, whose per-edge error of up to one step stays in their figures as before.
 
-With trtol = 2 in both decks, `signoff sim` at 2766a05 (schematic except the extracted OTA) reads a settle_us of 46.0 µs at tt, ss and ff, the first carrier period after hand-over, and the means at ff stay within -1.3 to 1.2 mV after hand-over (-0.8, 1.2, -0.1, -0.5, 1.1, -0.6, -1.3, -0.5, 0.4, -0.7, -0.8, 1.2, -1.0, -0.8, 0.7, -0.5 and 0.2 mV). The idle bench's alternation_mv, the largest change of the mean between adjacent carrier periods over the idle record, reads 2.20, 1.20 and 3.74 mV at tt, ss and ff at each corner's own battery, against 39.7 mV at ff before, and the row idle_alternation holds it to 10 mV. A start-up run took 300 to 340 CPU s and an idle run 390 to 420 CPU s, three side by side, against about 190 and 240 s with trtol = 7.
+With trtol = 2 in both decks, `signoff sim` at 2766a05 (schematic except the extracted OTA) reads a settle_us of 46.0 µs at tt, ss and ff, the first carrier period after hand-over, and the means at ff stay within -1.3 to 1.2 mV after hand-over (-0.8, 1.2, -0.1, -0.5, 1.1, -0.6, -1.3, -0.5, 0.4, -0.7, -0.8, 1.2, -1.0, -0.8, 0.7, -0.5 and 0.2 mV). The idle bench's alternation_mv, the largest change of the mean between adjacent carrier periods over the idle record, reads 2.20, 1.20 and 3.74 mV at tt, ss and ff at each corner's own battery, against 39.7 mV at ff before, and the row idle_alternation holds it to 10 mV. A start-up run took 300 to 340 CPU s and an idle run 350 to 420 CPU s, three side by side, against about 190 and 240 s with trtol = 7.
