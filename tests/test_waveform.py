@@ -84,3 +84,14 @@ def test_tone_start_needs_a_tone_and_a_quiet_start():
         waveform.tone_start(time, 0.75 * np.cos(2 * np.pi * 4e3 * time), 4e3)
     with pytest.raises(MeasureError):
         waveform.tone_start(time[:1], time[:1], 4e3)
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.003, -0.004, 0.001], [0.001, -0.004, 0.003, 0.0]])
+def test_largest_step_either_order(values):
+    assert waveform.largest_step(values) == pytest.approx(0.007)
+
+
+@pytest.mark.parametrize("values", [[0.002], [0.001, float("nan"), 0.002]])
+def test_largest_step_needs_two_finite_values(values):
+    with pytest.raises(MeasureError):
+        waveform.largest_step(values)
