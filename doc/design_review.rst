@@ -216,3 +216,92 @@ its cost measured with short probes of the ripple deck, found seven more cases.
      - The OTA is drawn (``make core``, doc/ota_layout.md), and every channel bench simulates its
        extracted layout, so the ripple row is judged as it names.
      - README and the ripple row.
+
+A second reading of the landed channel, with its start-up and ripple runs taken apart by carrier
+period and by the tone's phase, found eight more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The spec check cost 16,960 CPU seconds at f9abd95, about 141 minutes on a two-core machine
+       against CI's 120, before the model's runs are added.
+     - high
+     - Mute of 12 carrier periods in place of 16, tone records that start 25 us after the tone and
+       the tone started at hand-over, offset, idle, start-up and clock-loss records cut to what
+       they measure, and the comparator offset found by a coarse and then a fine sweep. Tried and
+       not kept: a clock gate on ctrl after hand-over (no saving, kept as ordinary practice), a
+       ripple record of half a tone period (its worst moved at tt, 85 C) and a longer step
+       ceiling (1 % fewer iterations). The cost per microsecond is set by the bridge edges, which
+       take about 60 steps under 0.3 ns each.
+     - ``.ci/run`` prints its CPU seconds (CPU_FIGURE). Not met: ``ci_cpu`` stands in
+       signoff/pending with the attempts and the two-core time.
+   * - R17
+     - The start-up run at ff never settled: after hand-over the output's per-period mean
+       alternated by about 20 mV between adjacent periods, a dead zone near zero input.
+     - high
+     - No coupling between the two sides was found: one comparator on its own bias and its own
+       copy of tri kept the alternation. At ngspice's trtol of 7 a comparator edge and the bridge
+       edge after it fell in one step of 5 to 10 ns, which dropped the pre-driver's 5.4 ns on that
+       side. The idle and start-up decks, whose figures rest on per-period means of a few
+       millivolts, run with trtol = 2, and every edge then takes its real delay. The tone decks
+       keep trtol = 7 for CI's time, so their edges can carry up to one step of timing error.
+     - Rows ``idle_alternation`` (ss, ff) and ``idle_alternation_tt`` (at most 10 mV), and
+       ``startup`` at tt, ss and ff, out of pending.
+   * - R18
+     - Only a proportional servo of about 1 uS held the triangle's mean, which 30 mismatch samples
+       put 58 mV sigma off VREF, and the OTA's common mode followed VREF, so both bridges' duty
+       moved with the triangle's mismatch.
+     - high
+     - trigen buffers the servo filter's mean of tri onto tri_cm, which is now the OTA's
+       common-mode reference, so the integrators sit on the triangle's own centre. What is left
+       is the follower's offset and the OTA's own CMFB offset.
+     - Row ``centre_offset`` (30 samples at tt, at most 3.6 mV) on ``benches/centre.sp``;
+       ``make centre-samples`` runs the power bench at ss on the two samples of seed 3 whose
+       triangle mean lay furthest from VREF (doc/crossings.md).
+   * - R19
+     - Tone records began 5 us after the tone started from zero, inside the loop's settling, so
+       THD read 0.17 to 0.40 % against 0.07 % on a record that waited 20 us.
+     - medium
+     - ``torrentmeas.bench`` finds the tone's start in the input and starts each tone record 25 us
+       after it (or 10 us after hand-over, if later).
+     - ``tests/test_bench.py`` and ``tests/test_waveform.py``; pout_thd and the tone rows print
+       record_start_us.
+   * - R20
+     - The OTA's input pair ended its diffusion in Minp fingers on both sides, and the CMFB pair in
+       the same way, a systematic offset that extraction cannot show.
+     - medium
+     - The input pair is drawn as ABBAAB and BAABBA and the CMFB pair as AABB and BBAA, so each
+       device has the same edge fingers and the same outer drain junctions, with the common
+       centroid kept (doc/ota_layout.md).
+     - ``make core``: DRC, LVS and ota_pm_extracted; the planted pair-gate fault still fails LVS.
+   * - R21
+     - signoff labels every row of the models configuration "on the schematic", although the
+       OTA's netlist in every channel run is Magic's extraction.
+     - low
+     - The README says which netlist each row simulated, and how to see it.
+     - README.
+   * - R22
+     - ctrl sampled the asynchronous comparator outputs straight into sel, which drives the pwm mux
+       and hold.
+     - medium
+     - A run with a full-scale tone from en put a comparator edge 0.02 ns from the sampling clock
+       edge, so the agreement is now sampled into a flop of its own and taken by sel one vertex
+       later.
+     - ``startup`` prints the margin at zero input (sample_margin_ns); the full-scale run is in
+       doc/failures.md, ctrl.
+   * - R23
+     - The channel plot came from an old run, R6 and R8 cited rows and records that had changed,
+       the VDDA-good threshold was given as 1.3 V, the efficiency deck delivered 15.9 mW and a
+       clamp comment named a blocked path that junctions conduct.
+     - low
+     - Each is corrected. The VDDA-good threshold (1.09 to 1.52 V over the crossings) is left
+       without hysteresis, because below 1.71 V VDDA is outside its range and the low sides are
+       held on whenever run is low, so a sensor that chatters there changes no output.
+     - README, doc/design_review.rst, ``benches/efficiency.sp`` and ``spice/loopnet.spice``.
