@@ -261,7 +261,9 @@ period and by the tone's phase, found eight more cases.
      - high
      - trigen buffers the servo filter's mean of tri onto tri_cm, which is now the OTA's
        common-mode reference, so the integrators sit on the triangle's own centre. What is left
-       is the follower's offset and the OTA's own CMFB offset.
+       is the follower's offset and the OTA's own CMFB offset. An integrating trim path in the
+       CMFB divides the fold currents' mismatch by its gain, so only the trim pair's offset is
+       left (1.9 mV sigma on the extracted layout, doc/failures.md, ota).
      - Row ``centre_offset`` (30 samples at tt, at most 3.6 mV) on ``benches/centre.sp``;
        ``make centre-samples`` runs the power bench at ss on the two samples of seed 3 whose
        triangle mean lay furthest from VREF (doc/crossings.md).

@@ -17,7 +17,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The integrators' output common mode sat 11.6 mV (sigma) off the OTA's vcm pin.** The centre bench over 30 mismatch samples at tt (`signoff sim` of centre at 30a4a0b, extracted OTA) read 11.7 mV of sigma for the common mode less the triangle's mean, of which the CMFB alone gave 11.6 mV and -5.0 mV of mean (12.0 mV on the schematic). The CMFB was a pair into diode loads, with cm_ctrl mirrored 1:1 into the ctrl sinks, so in steady state cm_ctrl carried whatever current balanced the fold nodes, and every mismatch among the fold sources, the input pair's tail and the sinks reached the output divided only by the pair's transconductance (about 140 uS). A linear sensitivity run showed it (each device's gate moved by 1 mV in the operating point of the OTA in its network at tt, vcm at 0.9 V, schematic, each output shift scaled by the kit's threshold sigma for the device's area). The largest parts were the pmos fold reference, XMbiasp 6.1 mV and XMrefp 5.4 mV, which set all 40 uA of fold current against the nmos sinks. The error pair gave 2.4 mV for each device, XMcmbias 2.1, XMcmbiasref 1.6, each input tail half 1.6, each fold source 1.4, XMcmtail 1.2, XMcmctrl 1.1 and each fixed sink 1.05 mV, 10.2 mV root sum in all, with a systematic -7.5 mV. Two attempts:
   1. The error pair as a 5T amplifier (lvt pmos of 80 um2 at L = 2 um, 1 uA a side, long nmos mirror load) whose output drove the ctrl sinks, with a series 48 kohm and 3.3 pF to agnd on that node for the loop's zero. The sensitivity run read 1.85 mV, but the CM loop had the amplifier's mirror pole and the sinks' gate capacitance on a high-impedance node. ota_loop read 50.2, 54.2 and 43.5 degrees of CM margin at tt, ss and ff (schematic), and with the sinks back at w = 4 um, l = 4 um (w = 2, l = 2 cost 1.6 dB of A0) 43.6, 46.9 and 37.7. Sweeps of the resistor (32 to 144 kohm), the capacitor (3.3 to 6.2 pF) and the sinks found no set above about 50 degrees at all three corners without a much larger capacitor, so it was taken back. The same circuit showed an asymmetric AC solution at tt, where ota_loop read 52 degrees of differential margin against 76 with KLU or with rshunt set, so the sparse solver's ordering from 1 Hz can mislead on such a node.
   2. The diode-load pair stays as the fast path, and a slow integrating trim path is added. This is the design now. A second 5T amplifier on the same inputs (XMtrimsense and XMtrimref, lvt pmos of 80 um2 at L = 2 um, 1 uA tail, loads of w = 4 um, l = 10 um) integrates on 1.6 pF (XCtrim) at cm_trim, and XMtrim takes about 2 uA out of cm_ctrl at balance. The fast tail went from 10 to 15 uA, so that cm_ctrl still gives each ctrl sink 5 uA with the trim current taken out. The trim path has a DC gain of several hundred and hands over to the fast path near 300 kHz, so the fold currents' mismatch is divided by that gain and only the trim pair and its loads are left. A first cut at 0.5 uA with loads of w = 1 um, l = 20 um read 1.73 mV in the sensitivity run and 1.79 mV of CMFB sigma in the centre bench (schematic, at 37cd205), but those loads could not be drawn as a common centroid with dummies within the block's width, so the loads became 10 um long and the current 1 uA (1.80 mV in the sensitivity run, trim pair 1.2 mV and trim loads 0.43 mV a device, systematic 0.02 mV).
-  With `make core` at 30cddf3 (SIGNOFF PASS, extracted layout) ota_pm_extracted reads 69.9, 70.9 and 67.8 degrees at tt, ss and ff, and the CMFB 68.9, 71.3 and 66.1 degrees with its crossover at 2.8 to 3.3 MHz. ota_cm reads 0.33 dB at worst (ss, 85 C) and the supply current is 170, 149 and 191 uA (`signoff sim` of ota_loop and ota_cm on signoff/torrent_bridge.toml at 30cddf3, extracted). The output common mode at ss, -20 C and 1.71 V is 0.89996 V against 0.9 V at vcm (operating point of the ota_loop deck of that run, extracted), with 0.18 V across the trim tail. The centre bench reads 1.81 mV of sigma and 1.44 mV of mean, the CMFB alone 1.89 mV and 0.13 mV, and trigen's follower 1.18 mV (`signoff sim signoff/torrent_bridge.toml centre --corner tt -j 2` at 30cddf3, 30 samples, extracted OTA).
+  With `make core` at 30cddf3 (SIGNOFF PASS, extracted layout) ota_pm_extracted reads 69.9, 70.9 and 67.8 degrees at tt, ss and ff, and the CMFB 68.9, 71.3 and 66.1 degrees with its crossover at 2.8 to 3.3 MHz. ota_cm reads 0.33 dB at worst (ss, 85 C) and the supply current is 170, 149 and 191 uA (`signoff sim` of ota_loop and ota_cm on signoff/torrent_bridge.toml at 30cddf3, extracted). The output common mode at ss, -20 C and 1.71 V is 0.89996 V against 0.9 V at vcm (operating point of the ota_loop deck of that run, extracted), with 0.18 V across the trim tail. The centre bench reads 1.81 mV of sigma and 1.44 mV of mean, the CMFB alone 1.89 mV and 0.13 mV, and trigen's follower 1.18 mV (`signoff sim signoff/torrent_bridge.toml centre --corner tt -j 2` at 30cddf3, 30 samples, extracted OTA). The channel still works: the offset bench reads at most 5.57 mV over its 10 mismatch samples (`signoff sim` of offset at tt, 30cddf3), and the efficiency bench 88.4 % at 16.2 mW with 6.05 dB of gain, 0.16 % THD and no return to mute (`signoff sim` of efficiency at tt, 5a5cdb0, which changed only comments), both with the extracted OTA.
 
 ## loopnet
 
