@@ -80,9 +80,9 @@ doc/crossings.md gives the block benches at the crossings of the specification's
 
 ## Operation
 
-While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 16 carrier periods (40 µs, four time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 16 periods ctrl hands pwm to the comparators at a triangle vertex where both comparators agree with the mute pattern, and releases hold at the same edge. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 12 carrier periods (30 µs, 3.3 time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 12 periods ctrl hands pwm to the comparators at a triangle vertex, once both comparators agreed with the mute pattern at the vertex before, and releases hold at the same edge. The agreement goes through a flop of its own, since with a signal present a comparator edge can fall on the sampling edge. From then on a clock gate stops every flop of ctrl but the divider. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
-en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below about 1.3 V, each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
+en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below the VDDA-good threshold (1.09 to 1.52 V over the crossings in doc/crossings.md, moving with VBAT and without hysteresis), each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
 ## Blocks
 
