@@ -263,3 +263,16 @@ Each diagnosis was run on a scratch copy of that deck, three side by side with o
 Giving one comparator its own bias and its own triangle left the alternation and the one-step edges as they were, so neither kickback into the shared tri nor the shared bias line is the path. With a tighter truncation check every edge took its real delay and the means stayed within ±2 mV. At trtol = 3 some edges still lost up to 2.9 ns. trtol = 2 is the loosest of the settings tried that gave every edge of this run its 5.4 ns, so the idle and start-up decks now set it before their transient. No circuit was changed. The two decks cost about twice the accepted points of before, and the tone decks keep trtol = 7, whose per-edge error of up to one step stays in their figures as before.
 
 With trtol = 2 in both decks, `signoff sim` at 2766a05 (schematic except the extracted OTA) reads a settle_us of 46.0 µs at tt, ss and ff, the first carrier period after hand-over, and the means at ff stay within -1.3 to 1.2 mV after hand-over (-0.8, 1.2, -0.1, -0.5, 1.1, -0.6, -1.3, -0.5, 0.4, -0.7, -0.8, 1.2, -1.0, -0.8, 0.7, -0.5 and 0.2 mV). The idle bench's alternation_mv, the largest change of the mean between adjacent carrier periods over the idle record, reads 2.20, 1.20 and 3.74 mV at tt, ss and ff at each corner's own battery, against 39.7 mV at ff before, and the row idle_alternation holds it to 10 mV. A start-up run took 300 to 340 CPU s and an idle run 350 to 420 CPU s, three side by side, against about 190 and 240 s with trtol = 7.
+
+### CPU seconds for a two-core machine
+
+A machine of this project may have only two cores, and CI has 120 minutes, so the whole `.ci/run` must stay within 9,000 CPU seconds before the model's runs and 12,000 with them. The clean-clone run at f9abd95 spent about 16,960 CPU seconds in its benches alone. Three levers were tried, each measured with `signoff sim` on this machine (schematic except the extracted OTA).
+
+| Lever | Run | Before | After |
+|---|---|---|---|
+| Clock gate on every flop of ctrl but the divider, after hand-over | idle deck at tt, 118 us, two runs side by side | 229 CPU s | 235 CPU s |
+| Mute of 12 carrier periods, tone at hand-over, records cut to what they measure | efficiency at tt; idle at tt | 809 CPU s (325 us, CI at f9abd95); 229 CPU s (118 us) | 598 CPU s (312 us); 199 CPU s (98 us) |
+| Step ceiling of 100 or 200 ns in place of 50 ns | first 20 us of the idle deck at tt | 14,424 Newton iterations | 14,253 and 14,279 |
+| Coarse, then fine sweep for the comparator's trip point | cmp_offset, 3 samples | 43 CPU s | 8 CPU s, the same figures within 0.005 mV |
+
+A profile of the channel (`rusage all` on the first 20 us of the idle deck at tt) shows why the set-up has little left to give. The circuit has 4,657 equations, 2,489 of them from ctrl's extracted cells, because the kit's MOSFET models carry a body resistor network (rbodymod = 1) with internal nodes on every device. Device evaluation takes 57 % of the time, factorisation 26 % and the solve 8 %, and a quarter of all time points are rejected. Half of the accepted steps are under 0.11 ns, and most of those sit within 20 ns of a bridge output edge: each output swings 3.6 V in about 0.6 ns, and ngspice takes about 60 steps of 0.02 to 0.3 ns to pass it and grow its step again. That cost is set by the power stage's own edges, not by a tolerance, and the tone records cannot be shorter than their one 4 kHz period plus settling. The 13 tone and clipping runs alone took 11,838 CPU s side by side on 8 cores, so the budget is not met (ci_cpu in signoff/pending).
