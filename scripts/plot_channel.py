@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from torrentmeas.bench import SETTLE, Channel
+from torrentmeas.bench import Channel
 
 
 def main():
@@ -33,13 +33,13 @@ def main():
     upper.grid(alpha=0.3)
 
     # zoom on two carrier periods at the tone's peak
-    peak = start + 0.25 / arguments.tone
+    peak = channel.tone_start(arguments.tone) + 0.25 / arguments.tone
     zoom = (time >= peak) & (time <= peak + 5e-6)
     offset = (time[zoom] - peak) * 1e6
     lower.plot(offset, channel["xdut.tri"][zoom], lw=0.8, label="tri")
     lower.plot(offset, channel["xdut.vop"][zoom], lw=0.8, label="vop")
     lower.plot(offset, channel["xdut.von"][zoom], lw=0.8, label="von")
-    lower.set_xlabel(f"time (us), from {(peak - channel.handover() - SETTLE) * 1e6:.0f} us into the record")
+    lower.set_xlabel(f"time (us), from {(peak - start) * 1e6:.1f} us into the record")
     lower.set_ylabel("V")
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(alpha=0.3)
