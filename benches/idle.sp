@@ -7,6 +7,6 @@ set filetype=binary
 * hold a comparator edge and the bridge edge after it, which dropped the pre-driver's 5.4 ns on that
 * side, and near zero input the per-period means alternated by up to 42 mV at ff (doc/failures.md).
 option trtol=2
-tran 10n 98u 0 50n
+tran 10n 102u 0 50n
 write channel.raw
 .endc
