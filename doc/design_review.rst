@@ -240,8 +240,9 @@ period and by the tone's phase, found eight more cases.
        ripple record of half a tone period (its worst moved at tt, 85 C) and a longer step
        ceiling (1 % fewer iterations). The cost per microsecond is set by the bridge edges, which
        take about 60 steps under 0.3 ns each.
-     - ``.ci/run`` prints its CPU seconds (CPU_FIGURE). Not met: ``ci_cpu`` stands in
-       signoff/pending with the attempts and the two-core time.
+     - ``.ci/run`` prints its CPU seconds. The clean-clone run at 32a0f21 spent 16,675 s in
+       its 124 bench runs (file times), about 140 minutes on two cores. Not met: ``ci_cpu``
+       stands in signoff/pending with the attempts and the two-core time.
    * - R17
      - The start-up run at ff never settled: after hand-over the output's per-period mean
        alternated by about 20 mV between adjacent periods, a dead zone near zero input.
