@@ -87,15 +87,18 @@ class Channel:
         analog = -power.mean_power(self.time, self["vdda"], self["vdda_src#branch"], start, stop)
         return battery, analog
 
-    def bad_periods(self, start, stop):
+    def periods_within(self, start, stop):
+        """Carrier period boundaries from start to stop."""
         bounds = self.periods()
-        bounds = bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
+        return bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
+
+    def bad_periods(self, start, stop):
+        bounds = self.periods_within(start, stop)
         return waveform.count_bad_periods(bounds, self.logic_edges("outp", self.vbat), self.logic_edges("outn", self.vbat))
 
     def alternation(self, start, stop):
         """Largest change of the output's mean from one carrier period to the next, from start to stop."""
-        bounds = self.periods()
-        bounds = bounds[(bounds >= start - 1e-12) & (bounds <= stop + 1e-12)]
+        bounds = self.periods_within(start, stop)
         if bounds.size < 3:
             raise MeasureError("the record holds fewer than two whole carrier periods")
         return waveform.largest_step(waveform.period_means(self.time, self["outp"] - self["outn"], bounds))
