@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl sim venv test bench signoff pending crossings centre-samples budget core ota-layout ota-png model thd-long datasheet clean
+.PHONY: all ctrl sim venv test bench signoff pending crossings centre-samples budget core ota-layout ota-png model thd-long datasheet reset-test logic-flow clean
 
 all: ctrl sim venv
 
@@ -36,6 +36,13 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/extract_cells.tcl scripts/ne
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../scripts/extract_cells.tcl \
 		> ../magic.log 2>&1 </dev/null
 	$(PYTHON) scripts/netlist_spice.py build/ctrl/ctrl.json $@ --cells build/ctrl/cells
+
+# ctrl from power-up in Icarus, and ctrl through the stock OpenROAD flow
+reset-test:
+	scripts/reset_test.sh
+
+logic-flow:
+	scripts/logic_flow/run.sh
 
 # simulator
 # The benches run on the ngspice of Debian's package. The build in /usr/local/bin is configured with
