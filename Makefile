@@ -10,7 +10,7 @@ STAMP := $(VENV)/installed
 
 AT := $(if $(VBAT),--at vbat=$(VBAT)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all ctrl sim venv test bench signoff pending crossings centre-samples budget core ota-layout ota-png model thd-long datasheet clean
+.PHONY: all ctrl sim venv test bench signoff pending crossings centre-samples budget core ota-layout ota-png model logic-bench thd-long datasheet clean
 
 all: ctrl sim venv
 
@@ -98,8 +98,35 @@ core: ota-layout sim $(STAMP)
 ota-png: build/ota/ota.gds scripts/ota_png.py
 	klayout -zz -r scripts/ota_png.py
 
+# real-number model of the channel around rtl/ctrl.sv, with the kit's own model of the clock gate
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MODEL_SOURCES := model/model_pkg.sv model/channel.sv rtl/ctrl.sv
+MODEL_DEPENDS := $(MODEL_SOURCES) $(wildcard model/*.svh)
+VERILATOR_FLAGS := --binary --timing --unroll-count 1 -j 2 --timescale-override 1fs/1fs -O3 -Wno-fatal -Wno-lint -Wno-style \
+	-DFUNCTIONAL -DUNIT_DELAY= -Imodel --x-assign 0 --x-initial 0 \
+	-CFLAGS -O2 $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+model: build/model/Vmodel_top
+
+build/model/Vmodel_top: $(MODEL_DEPENDS) model/model_top.sv
+	mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --Mdir build/model/obj --top-module model_top -o ../Vmodel_top \
+		$(MODEL_SOURCES) model/model_top.sv > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	test -x $@
+
+# self-checking bench of ctrl in the channel model, on the typical parameters
+logic-bench: build/logic_bench/Vlogic_bench $(STAMP)
+	$(PYTHON) -m torrentmeas.model --params tests/cases/model/typical.json --case logic \
+		--write-input build/logic_bench/input.txt
+	build/logic_bench/Vlogic_bench +params=build/logic_bench/input.txt
+
+build/logic_bench/Vlogic_bench: $(MODEL_DEPENDS) verif/logic_bench.sv
+	mkdir -p build/logic_bench
+	verilator $(VERILATOR_FLAGS) --Mdir build/logic_bench/obj --top-module logic_bench -o ../Vlogic_bench \
+		$(MODEL_SOURCES) verif/logic_bench.sv > build/logic_bench.log 2>&1 || { cat build/logic_bench.log; exit 1; }
+
 # not built yet, each listed in signoff/pending
-budget model thd-long datasheet:
+budget thd-long datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
