@@ -62,3 +62,25 @@ def test_fractional_periods_refused():
 def test_thd_needs_a_fundamental():
     with pytest.raises(MeasureError):
         spectrum.thd([0.0, 0.1])
+
+
+def test_thd_plus_noise_counts_harmonics_and_in_band_noise_only():
+    step = 125e-9
+    time = np.arange(0, 2e-3, step)
+    sine = np.sin(2 * np.pi * 1e3 * time)
+    third = 0.01 * np.sin(2 * np.pi * 3e3 * time)
+    tone_above = 0.5 * np.sin(2 * np.pi * 40e3 * time)
+    assert spectrum.thd_plus_noise(time, sine + third + tone_above, 1e3, 0.0, 2) == pytest.approx(0.01, rel=1e-6)
+    # a second in-band tone adds in power, 0.01 and 0.02 give 0.02236, not 0.03
+    ten_k = 0.02 * np.sin(2 * np.pi * 10e3 * time)
+    assert spectrum.thd_plus_noise(time, 2 * (sine + third + ten_k), 1e3, 0.0, 2) == pytest.approx(np.hypot(0.01, 0.02), rel=1e-6)
+
+
+def test_thd_plus_noise_refuses_short_or_uneven_records():
+    time = np.arange(0, 1.5e-3, 125e-9)
+    signal = np.sin(2 * np.pi * 1e3 * time)
+    with pytest.raises(MeasureError):
+        spectrum.thd_plus_noise(time, signal, 1e3, 0.0, 2)
+    uneven = np.concatenate([time[:100], time[100:] + 10e-9])
+    with pytest.raises(MeasureError):
+        spectrum.thd_plus_noise(uneven, signal, 1e3, 0.0, 1)

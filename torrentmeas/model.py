@@ -278,11 +278,14 @@ def run(params, case, workdir, **options):
             raise ModelError(f"hand-over at {handover:.3e} s is not before the tone at {tone_start:.3e} s")
         figures = _tone_figures(time, current, vdiff, frequency, record, periods)
         figures["input_amp_v"] = amplitude
+        figures["record_s"] = record
+        if options.get("waveform"):
+            figures["waveform"] = (time, current, vdiff)
         figures["handover_us"] = handover * 1e6
         return figures
 
     if case == "psrr":
-        frequency, ripple = 217.0, 0.1
+        frequency, ripple = options.get("frequency", 217.0), 0.1
         ripple_start = _grid(TONE_TIME, step)
         record = _grid(ripple_start + 1 / frequency, WINDOW)
         periods = options.get("periods", 1)

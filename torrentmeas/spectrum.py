@@ -49,3 +49,29 @@ def thd(amplitudes):
 
 def thd_db(amplitudes):
     return 20 * np.log10(thd(amplitudes))
+
+
+def thd_plus_noise(time, signal, frequency, start, periods, low=20.0, high=20e3):
+    """Everything but the fundamental from low to high, over the fundamental, as a ratio, by an FFT
+    of uniformly spaced samples over whole periods from start."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("THD+N needs a whole number of periods")
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    stop = start + periods / frequency
+    inside = (time >= start - 1e-12) & (time < stop - 1e-12)
+    samples = signal[inside]
+    if samples.size < 4 or time[-1] < stop - 2 * np.median(np.diff(time)):
+        raise MeasureError("the record does not hold the whole periods")
+    spacing = np.diff(time[inside])
+    if not np.allclose(spacing, spacing[0], rtol=1e-6, atol=1e-15):
+        raise MeasureError("THD+N needs uniformly spaced samples")
+    if abs(samples.size * spacing[0] - periods / frequency) > 0.5 * spacing[0]:
+        raise MeasureError("the samples do not span whole periods")
+    bins = np.fft.rfft(samples - samples.mean())
+    resolution = frequency / periods
+    index = np.arange(bins.size)
+    fundamental = int(periods)
+    band = (index * resolution >= low) & (index * resolution <= high) & (index != fundamental)
+    if abs(bins[fundamental]) == 0:
+        raise MeasureError("THD+N needs a fundamental")
+    return float(np.sqrt(np.sum(np.abs(bins[band]) ** 2)) / abs(bins[fundamental]))
