@@ -23,7 +23,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 VREF = 0.9
 CARRIER = 400e3
 LOOP_FREQUENCY = 40e3
-TRIANGLE_PERIODS = 4
+TRIANGLE_PERIODS = 6
 SLOPE_FACTORS = (0.5, 1.0, 1.5)
 RAMP_SPAN = 0.1
 RAMP_HOLD = 0.2e-6
