@@ -23,7 +23,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 VREF = 0.9
 CARRIER = 400e3
 LOOP_FREQUENCY = 40e3
-TRIANGLE_PERIODS = 6
+TRIANGLE_PERIODS = 4
 SLOPE_FACTORS = (0.5, 1.0, 1.5)
 RAMP_SPAN = 0.1
 RAMP_HOLD = 0.2e-6
@@ -32,8 +32,11 @@ BRIDGE_SLOT = 400e-9
 PWM_EDGE = 0.2e-9
 
 # settled-run limits
-TRIANGLE_DRIFT = 2e-3
-TRIANGLE_SHAPE_CHANGE = 2e-3
+# The servo rings for tens of microseconds after the start, so the triangle's mean still moves by up
+# to 2 mV a period at ff while its shape about the mean repeats within 0.5 mV. Only the shape is held
+# tightly, because the integrators follow the mean through tri_cm.
+TRIANGLE_DRIFT = 3e-3
+TRIANGLE_SHAPE_CHANGE = 1e-3
 BRIDGE_SETTLED = 0.02
 
 
