@@ -2,6 +2,7 @@
 
 Run by signoff as the command of the agreement bench: python3 -m torrentmeas.agreement."""
 
+import json
 import os
 import re
 import subprocess
@@ -88,19 +89,15 @@ def error_pct(model_amplitude, transistor_amplitude):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdda, vbat = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBAT"])
-    except (KeyError, ValueError) as error:
-        print(f"Error: agreement: signoff's environment is incomplete ({error})", file=sys.stderr)
-        return 2
-    try:
+        corner = model_bench.Corner(os.environ)
         stimulus = deck_parameters(DECK.read_text())
-        params = model_bench.extract(folder)
-        amplitude, start, handover = transistor_amplitude(run_channel(folder, header, netlist), vdda, vbat, stimulus["tone"])
-        figures = model.run(params, "tone", folder, frequency=stimulus["tone"], amplitude=stimulus["amp"],
-                            vcm_in=stimulus["vcm_in"], t_tone=stimulus["t_tone"], record_start=start, periods=1)
-    except (MeasureError, raw.RawError, model_bench.ExtractionError, model.ModelError) as error:
+        params, _ = model_bench.extract(corner)
+        (corner.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        channel = run_channel(corner.folder, corner.header, corner.netlist)
+        amplitude, start, handover = transistor_amplitude(channel, corner.vdd, corner.vbat, stimulus["tone"])
+        figures = model.run(params, "tone", corner.folder, frequency=stimulus["tone"], amplitude=stimulus["amp"],
+                            vcm_in=stimulus["vcm_in"], tone_s=stimulus["t_tone"], record_s=start, periods=1)
+    except (MeasureError, raw.RawError, model_bench.RunError, model.ModelError, OSError, ValueError) as error:
         print(f"Error: agreement: {error}", file=sys.stderr)
         return 1
     print(f"amp_transistor_v = {amplitude:.6g}")
