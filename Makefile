@@ -132,10 +132,29 @@ build/logic_bench/Vlogic_bench: $(MODEL_DEPENDS) verif/logic_bench.sv
 	verilator $(VERILATOR_FLAGS) --Mdir build/logic_bench/obj --top-module logic_bench -o ../Vlogic_bench \
 		$(MODEL_SOURCES) verif/logic_bench.sv > build/logic_bench.log 2>&1 || { cat build/logic_bench.log; exit 1; }
 
-# not built yet, each listed in signoff/pending
-budget thd-long datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2
-	@exit 1
+# Records outside CI. Each takes the model bench at tt from signoff sim, with its parameters from this
+# corner's block simulations; budget and datasheet also read a whole sign-off run's figures.
+RUN_PATH := PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH"
+SIGNOFF_VALUES ?= build/signoff/torrent_bridge/spec/values.csv
+SIGNOFF_RUN ?= the last signoff run of signoff/torrent_bridge.toml in build/signoff (commit $(shell git rev-parse --short HEAD))
+
+thd-long: model ctrl ota-layout sim $(STAMP)
+	$(RUN_PATH) signoff sim $(CONFIG) model --corner tt --samples 0 --out build/long/model
+	$(RUN_PATH) signoff sim scripts/long.toml noise --corner tt --out build/long/noise
+	$(PYTHON) -m torrentmeas.long --params $$(ls build/long/model/spec/model/*/params.json) \
+		--params-run "signoff sim of the model bench at tt" \
+		--noise build/long/noise/spec/noise/tt/noise_total.raw --noise-run "signoff sim of the noise bench at tt"
+
+budget: model ctrl ota-layout sim $(STAMP)
+	$(RUN_PATH) signoff sim $(CONFIG) model --corner tt --out build/budget/model
+	$(RUN_PATH) signoff sim scripts/long.toml noise --corner tt --out build/budget/noise
+	$(PYTHON) -m torrentmeas.budget --model-runs build/budget/model/spec/model \
+		--noise build/budget/noise/spec/noise/tt/noise_total.raw --values $(SIGNOFF_VALUES) --values-run "$(SIGNOFF_RUN)"
+
+datasheet: ctrl ota-layout sim $(STAMP)
+	$(RUN_PATH) signoff sim $(CONFIG) startup --corner tt --out build/datasheet/startup
+	$(PYTHON) -m torrentmeas.datasheet --values $(SIGNOFF_VALUES) --run "$(SIGNOFF_RUN)" \
+		--startup build/datasheet/startup/spec/startup/tt/channel.raw --startup-run "signoff sim of the start-up bench at tt"
 
 clean:
 	rm -rf build
