@@ -23,8 +23,10 @@ yet, and the part stands in ``signoff/pending``.
      - high
      - Capacitive T feedback with a zero at 40 kHz (``loopnet``). Dead time of 1.5 to 4 ns at
        3.6 V. THD budgeted as the RSS of all harmonics to 20 kHz.
-     - Pending: the model's ``thd`` row, the bridge error-per-edge sweep and the model's dead-time
-       sweep come with the model. ``benches/bridge.sp`` prints the dead time now.
+     - The model bench sweeps the pre-driver and bridge over 15 load currents from -60 to 60 mA
+       and gives the model each edge's equivalent delay against current (``benches/params/bridge.sp``).
+       Rows ``thd`` (model, 10 samples at tt, ss and ff) and ``bridge_overlap``; ``make thd-long``
+       scales the edge error's spread (doc/model-results.md).
    * - R2
      - Fitting each integrator output between its own comparator's edges blends in the other
        output's edges, so a ratio of 0.45 read about 0.13 and a channel at 1.0 would pass.
@@ -129,7 +131,10 @@ A second reading of the plan found three more cases.
      - high
      - The model must take each sample's OTA input offset against input common mode around the
        3.6 V operating point and use it in its PSRR run.
-     - Pending with the model.
+     - The OTA deck of the model bench sweeps the input common mode by 0.1 V either side of
+       vbat/6 + 0.6 V and gives the model vos_cm_slope; the model's PSRR run moves the OTA's
+       offset with its own input common mode. Row ``psrr`` on 10 samples at each corner; ``make
+       budget`` splits it between the network and the OTA.
 
 A reading of the landed channel, block by block, with its figures from its clean-clone CI run and
 its cost measured with short probes of the ripple deck, found seven more cases.
@@ -308,3 +313,25 @@ period and by the tone's phase, found eight more cases.
        without hysteresis, because below 1.71 V VDDA is outside its range and the low sides are
        held on whenever run is low, so a sensor that chatters there changes no output.
      - README, doc/design_review.rst, ``benches/efficiency.sp`` and ``spice/loopnet.spice``.
+   * - R24
+     - The model's THD depends most on a parameter that no row of the plan budgets, the OTA's
+       bandwidth. With every other parameter ideal, a single-pole OTA of 20.7 MHz (the typical
+       corner's fit) gives -76.3 dB at 1 kHz and 16 mW, 100 MHz gives -85.6 dB and 1 GHz the
+       floor of -100.6 dB, while the OTA's DC gain alone moves nothing. The typical corner reads
+       -72.9 dB in all, against -84.6 dB for the comparators alone and -82.6 dB for the bridge's
+       edge error alone, and THD grows with the square of the signal frequency (-67.9 dB at 2 kHz).
+     - medium
+     - None in the circuit yet; the margin to the -70 dB row is 1.1 dB at ss, where the OTA's
+       bandwidth is lowest (18.1 MHz). In the budget the OTA's bandwidth is the largest share.
+     - Rows ``thd`` and ``thd_stretch``; ``make budget`` and ``make thd-long`` (doc/model-results.md).
+   * - R25
+     - The planted faults left two parts unguarded: a slip in the feedback network moves no
+       transistor row at 4 kHz, and a hand-over that stops waiting for agreement shows only with
+       a signal present during mute.
+     - medium
+     - ``tests/faults/feedback_resistor_length.patch`` (one feedback unit 4835 um long for 4385)
+       must fail ``psrr_nominal``, the drawn network's PSRR at tt (29.7 dB against 65);
+       ``tests/faults/handover_no_agree.patch`` must fail ``logic_bench``, whose sequence keeps a
+       full-scale tone present through mute.
+     - The two [[fault]] entries of ``signoff/torrent_bridge.toml``.
+
