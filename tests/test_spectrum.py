@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from torrentmeas import spectrum
+from torrentmeas import spectrum, waveform
 from torrentmeas.waveform import MeasureError
 
 
@@ -84,3 +84,30 @@ def test_thd_plus_noise_refuses_short_or_uneven_records():
     uneven = np.concatenate([time[:100], time[100:] + 10e-9])
     with pytest.raises(MeasureError):
         spectrum.thd_plus_noise(uneven, signal, 1e3, 0.0, 1)
+
+
+def test_sine_fit_on_carrier_period_means():
+    period = 2.5e-6
+    time = np.arange(0, 200e-6, 2e-9)
+    tone = 1.2 * np.sin(2 * np.pi * 4e3 * time + 0.3) + 0.05
+    carrier = 0.8 * np.sign(np.sin(2 * np.pi * 800e3 * time))
+    bounds = np.arange(50e-6, 175e-6 + period / 2, period)
+    means = waveform.period_means(time, tone + carrier, bounds)
+    centres = 0.5 * (bounds[:-1] + bounds[1:])
+    assert spectrum.sine_fit(centres, means, 4e3) == pytest.approx(1.2, rel=1e-3)
+    # half the amplitude reads half, so a fit that took the peak to peak would be caught
+    assert spectrum.sine_fit(centres, 0.5 * means, 4e3) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_sine_fit_refuses_short_or_garbled_samples():
+    times = np.arange(0, 50e-6, 2.5e-6)
+    values = np.sin(2 * np.pi * 4e3 * times)
+    with pytest.raises(MeasureError):
+        spectrum.sine_fit(times, values, 4e3)
+    times = np.arange(0, 150e-6, 2.5e-6)
+    values = np.sin(2 * np.pi * 4e3 * times)
+    with pytest.raises(MeasureError):
+        spectrum.sine_fit(times, values[:-1], 4e3)
+    values[3] = np.nan
+    with pytest.raises(MeasureError):
+        spectrum.sine_fit(times, values, 4e3)

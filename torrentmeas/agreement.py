@@ -9,12 +9,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model, model_bench, raw, spectrum
+import numpy as np
+
+from . import model, model_bench, raw, spectrum, waveform
 from .bench import Channel
 from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "agreement.sp"
+CARRIER = 2.5e-6
+# half a tone period: the fit on carrier-period means needs no more, and the channel runs 40 % shorter
+RECORD_PERIODS = 0.5
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -73,12 +78,33 @@ def run_channel(folder, header, netlist):
     return folder / "channel.raw"
 
 
+def fitted_amplitude(time, difference, bounds, tone):
+    """Sine amplitude at the tone fitted to the means of the carrier periods within bounds."""
+    means = waveform.period_means(time, difference, bounds)
+    return spectrum.sine_fit(0.5 * (bounds[:-1] + bounds[1:]), means, tone)
+
+
 def transistor_amplitude(path, vdda, vbat, tone):
-    """Fundamental amplitude of outp - outn over one tone period after settling, and where it starts."""
+    """Fitted amplitude of outp - outn over half a tone period once settled, and where it starts."""
     channel = Channel(path, vdda, vbat)
     start, _ = channel.record(tone)
-    amplitude = spectrum.harmonics(channel.time, channel["outp"] - channel["outn"], tone, start, 1)[0]
-    return float(amplitude), start, channel.handover()
+    bounds = channel.periods_within(start, start + RECORD_PERIODS / tone)
+    amplitude = fitted_amplitude(channel.time, channel["outp"] - channel["outn"], bounds, tone)
+    return amplitude, start, channel.handover()
+
+
+def model_amplitude(figures, start, tone):
+    """The same fit on the model, whose 125 ns means add up to carrier periods on its 2.5 us grid."""
+    time, _, difference = figures["waveform"]
+    first = np.ceil(start / CARRIER - 1e-9) * CARRIER
+    bounds = np.arange(first, start + RECORD_PERIODS / tone + 1e-12, CARRIER)
+    means = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (time > begin) & (time < end)
+        if np.count_nonzero(inside) != round(CARRIER / model.WINDOW):
+            raise MeasureError(f"the model's output does not fill the carrier period from {begin * 1e6:.3f} us")
+        means.append(difference[inside].mean())
+    return spectrum.sine_fit(0.5 * (bounds[:-1] + bounds[1:]), np.array(means), tone)
 
 
 def error_pct(model_amplitude, transistor_amplitude):
@@ -96,15 +122,16 @@ def main():
         channel = run_channel(corner.folder, corner.header, corner.netlist)
         amplitude, start, handover = transistor_amplitude(channel, corner.vdd, corner.vbat, stimulus["tone"])
         figures = model.run(params, "tone", corner.folder, frequency=stimulus["tone"], amplitude=stimulus["amp"],
-                            vcm_in=stimulus["vcm_in"], tone_s=stimulus["t_tone"], record_s=start, periods=1)
+                            vcm_in=stimulus["vcm_in"], tone_s=stimulus["t_tone"], record_s=start, periods=1, waveform=True)
+        model_amp = model_amplitude(figures, start, stimulus["tone"])
     except (MeasureError, raw.RawError, model_bench.RunError, model.ModelError, OSError, ValueError) as error:
         print(f"Error: agreement: {error}", file=sys.stderr)
         return 1
     print(f"amp_transistor_v = {amplitude:.6g}")
-    print(f"amp_model_v = {figures['amp_diff_v']:.6g}")
+    print(f"amp_model_v = {model_amp:.6g}")
     print(f"handover_us = {handover * 1e6:.6g}")
     print(f"record_start_us = {start * 1e6:.6g}")
-    print(f"error_pct = {error_pct(figures['amp_diff_v'], amplitude):.6g}")
+    print(f"error_pct = {error_pct(model_amp, amplitude):.6g}")
     return 0
 
 

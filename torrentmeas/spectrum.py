@@ -75,3 +75,21 @@ def thd_plus_noise(time, signal, frequency, start, periods, low=20.0, high=20e3)
     if abs(bins[fundamental]) == 0:
         raise MeasureError("THD+N needs a fundamental")
     return float(np.sqrt(np.sum(np.abs(bins[band]) ** 2)) / abs(bins[fundamental]))
+
+
+def sine_fit(times, values, frequency):
+    """Amplitude of the sine at frequency that, with a constant, fits the samples by least squares.
+    Fed with the means of whole carrier periods, it sees no switching, so half a tone period will do."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if frequency <= 0:
+        raise MeasureError("the fit needs a positive frequency")
+    if times.size != values.size or times.size < 8:
+        raise MeasureError("the fit needs at least eight samples, one value each")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("the fit's samples are not finite")
+    if (times[-1] - times[0]) * frequency < 0.45:
+        raise MeasureError("the fit needs about half a period of samples")
+    phase = 2 * np.pi * frequency * (times - times[0])
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(sine, cosine))
