@@ -151,10 +151,19 @@ budget: model ctrl ota-layout sim $(STAMP)
 	$(PYTHON) -m torrentmeas.budget --model-runs build/budget/model/spec/model \
 		--noise build/budget/noise/spec/noise/tt/noise_total.raw --values $(SIGNOFF_VALUES) --values-run "$(SIGNOFF_RUN)"
 
-datasheet: ctrl ota-layout sim $(STAMP)
-	$(RUN_PATH) signoff sim $(CONFIG) startup --corner tt --out build/datasheet/startup
-	$(PYTHON) -m torrentmeas.datasheet --values $(SIGNOFF_VALUES) --run "$(SIGNOFF_RUN)" \
-		--startup build/datasheet/startup/spec/startup/tt/channel.raw --startup-run "signoff sim of the start-up bench at tt"
+# The start-up plot takes the start-up run at tt of that sign-off run when it kept its raw file,
+# else a signoff sim of its own.
+STARTUP_RAW ?= $(dir $(SIGNOFF_VALUES))startup/tt/channel.raw
+
+datasheet: thd-long
+	if [ -f $(STARTUP_RAW) ]; then \
+		$(PYTHON) -m torrentmeas.datasheet --values $(SIGNOFF_VALUES) --run "$(SIGNOFF_RUN)" --params $$(ls build/long/model/spec/model/*/params.json) \
+			--startup $(STARTUP_RAW) --startup-run "the start-up run at tt of $(SIGNOFF_RUN)"; \
+	else \
+		$(RUN_PATH) signoff sim $(CONFIG) startup --corner tt --out build/datasheet/startup && \
+		$(PYTHON) -m torrentmeas.datasheet --values $(SIGNOFF_VALUES) --run "$(SIGNOFF_RUN)" --params $$(ls build/long/model/spec/model/*/params.json) \
+			--startup build/datasheet/startup/spec/startup/tt/channel.raw --startup-run "signoff sim of the start-up bench at tt"; \
+	fi
 
 clean:
 	rm -rf build

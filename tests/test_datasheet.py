@@ -55,3 +55,12 @@ def test_model_results_sweeps(tmp_path):
     assert sweeps["psrr_frequency"].tolist() == [[217.0, 80.5], [1000.0, 78.0]]
     with pytest.raises(DatasheetError):
         datasheet.read_model_results(write(tmp_path, "sweep,x,y\npsrr_frequency,217,high\n", "bad.csv"))
+
+
+def test_efficiency_estimate_meets_its_measured_point():
+    values = {"idle": [("tt_vbat_3.6", 0.738)], "efficiency": [("tt_vbat_3.6", 88.4)]}
+    curve = datasheet.efficiency_curve(values, 2.36, [1.0, 16.0, 32.0])
+    assert curve[1, 1] == pytest.approx(88.4, rel=1e-9)
+    assert curve[0, 1] < curve[1, 1]
+    with pytest.raises(DatasheetError):
+        datasheet.efficiency_curve({"idle": [("tt", 0.738)]}, 2.36, [16.0])

@@ -4,6 +4,7 @@ Run as: python3 -m torrentmeas.datasheet --values FILE --run LABEL [--startup RA
 
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
@@ -160,25 +161,37 @@ def read_model_results(path):
     return {name: np.array(points) for name, points in sweeps.items()}
 
 
-def plot_curves(sweeps, folder):
+def efficiency_curve(values, ron_sum, levels_mw):
+    """Efficiency at 3.6 V, tt, against load power: the idle power, conduction in the bridge's
+    on-resistance, and the rest of the efficiency run's loss at 16 mW held constant."""
+    idle = [value for where, value in values.get("idle", []) if corner_of(where) == "tt"]
+    measured = [value for where, value in values.get("efficiency", []) if corner_of(where) == "tt"]
+    if not idle or not measured:
+        raise DatasheetError("the values hold no idle or efficiency figure at tt")
+    rest = 16.0 * (100 / measured[0] - 1) - idle[0] - 16.0 * ron_sum / 32.0
+    if rest < 0:
+        raise DatasheetError("idle and conduction exceed the efficiency run's loss")
+    levels = np.asarray(levels_mw, dtype=float)
+    return np.column_stack([levels, 100 * levels / (levels * (1 + ron_sum / 32.0) + idle[0] + rest)])
+
+
+def plot_curves(sweeps, efficiency, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     made = []
     panels = [
-        ("thdn_level", "datasheet_thdn.png", "Output power (mW)", "THD+N (dB)", "THD+N at 1 kHz, 3.6 V (model)", True),
-        ("efficiency_level", "datasheet_efficiency.png", "Output power (mW)", "Efficiency (%)", "Efficiency at 4 kHz, 3.6 V (model losses, see text)", True),
-        ("psrr_frequency", "datasheet_psrr.png", "Frequency (Hz)", "PSRR (dB)", "PSRR, 100 mV on 3.6 V, input shorted (model)", True),
+        (sweeps.get("thdn_level"), "thdn_level", "datasheet_thdn.png", "Output power (mW)", "THD+N (dB)", "THD+N at 1 kHz, 3.6 V, tt (model)"),
+        (efficiency, "efficiency", "datasheet_efficiency.png", "Output power (mW)", "Efficiency (%)", "Efficiency at 3.6 V, tt (estimate, see text)"),
+        (sweeps.get("psrr_frequency"), "psrr_frequency", "datasheet_psrr.png", "Frequency (Hz)", "PSRR (dB)", "PSRR, 100 mV on 3.6 V, tt (model)"),
     ]
-    for sweep, name, xlabel, ylabel, title, logx in panels:
-        if sweep not in sweeps:
+    for points, sweep, name, xlabel, ylabel, title in panels:
+        if points is None:
             raise DatasheetError(f"the model results hold no {sweep} sweep")
-        points = sweeps[sweep]
         figure, axes = plt.subplots(figsize=(4.2, 2.8), dpi=100)
         axes.plot(points[:, 0], points[:, 1], marker="o", markersize=3)
-        if logx:
-            axes.set_xscale("log")
+        axes.set_xscale("log")
         axes.set_xlabel(xlabel)
         axes.set_ylabel(ylabel)
         axes.set_title(title, fontsize=9)
@@ -252,9 +265,10 @@ def document(limits, values, run, curves, startup, model_run, startup_run):
         "## Curves",
         "",
         f"THD+N, efficiency and PSRR come from the real-number model with the block parameters of the typical corner ({model_run}). "
-        "The model is noiseless, so its THD+N holds distortion and the modulator's in-band residue only. Its efficiency adds to the "
-        "model's load power the losses named in `make budget`: idle power and the remainder of the transistor efficiency run at 16 mW, "
-        "and conduction from the bridge's on-resistance.",
+        "The model is noiseless, so its THD+N holds only distortion and the modulator's in-band residue. The efficiency curve "
+        "is an estimate from three losses added to the load power: the idle power of the transistor idle run, conduction in "
+        "the on-resistance of the model bench, and the rest of the transistor efficiency run's loss at 16 mW (carrier ripple, "
+        "dead time and switching), held at its 16 mW value.",
         "",
     ]
     parts += [f"![{name}]({name})" for name in curves]
@@ -269,6 +283,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name that run")
     parser.add_argument("--model", default=str(ROOT / "doc" / "model-results.csv"))
     parser.add_argument("--model-run", default="make thd-long (doc/model-results.md)")
+    parser.add_argument("--params", required=True, help="params.json of the model bench at tt, for the bridge's on-resistance")
     parser.add_argument("--startup", required=True, help="raw file of a start-up bench run at tt")
     parser.add_argument("--startup-run", required=True)
     parser.add_argument("--out", default=str(ROOT / "doc"))
@@ -277,7 +292,11 @@ def main(argv=None):
     try:
         limits = read_limits()
         values = read_values(arguments.values)
-        curves = plot_curves(read_model_results(arguments.model), folder)
+        params = json.loads(Path(arguments.params).read_text())
+        ron_sum = params["bridge"]["ron_p_ohm"] + params["bridge"]["ron_n_ohm"]
+        sweeps = read_model_results(arguments.model)
+        levels = sweeps["thdn_level"][:, 0] if "thdn_level" in sweeps else [1.0, 16.0]
+        curves = plot_curves(sweeps, efficiency_curve(values, ron_sum, levels), folder)
         startup = plot_startup(arguments.startup, 1.8, 3.6, folder)
         text = document(limits, values, arguments.run, curves, startup, arguments.model_run, arguments.startup_run)
     except (DatasheetError, MeasureError, raw.RawError, OSError, KeyError) as error:

@@ -75,6 +75,32 @@ The start-up row had no figure at ff at f9abd95 because the output's per-period 
 
 The triangle's mean still sits off VREF by its mismatch (about 50 mV sigma), but the OTA's common mode now follows it through trigen's follower (tri_cm), and the OTA's CMFB has an integrating trim path, so the bridges' common-mode duty follows only the 1.81 mV of centre_offset. `make centre-samples` ran the power bench at ss on the two samples whose triangle mean lay furthest from VREF, 35.3 mW at 0.41 and 0.40 % THD (doc/crossings.md). doc/crossings.md also gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
 
+## Model and logic
+
+The real-number model (model/, `make model`, doc in model/README.md) is the channel in SystemVerilog run by Verilator, with rtl/ctrl.sv itself and the kit's Verilog of its clock gate in the loop. The loop network, the single-pole OTA, the bridge levels and the receiver form one linear system that is stepped exactly between bridge edges, and comparator crossings are found between steps. With ideal parameters it reads -100.5 dB of THD at 1 kHz and 16 mW, the same at every step from 25 to 2.5 ns, and its own numerical error lies at -126 dB; the -100.5 dB is the natural-sampling distortion of this loop's ripple.
+
+The `model` bench is one command (torrentmeas/model_bench.py) that simulates the blocks at the corner and mismatch sample that signoff gives it, through five decks in benches/params (about 13 CPU s of ngspice), writes params.json and then runs the model's THD and PSRR cases. Its parameters, by signoff sim at the nominal point of each corner at 3.6 V:
+
+| Parameter | Block deck | tt | ss | ff |
+|---|---|---|---|---|
+| OTA gain, single-pole unity-gain frequency | ota in its network | 29,985, 20.7 MHz | 36,771, 18.3 MHz | 17,957, 22.8 MHz |
+| Triangle peak to peak | bias and trigen, one settled period of 50 points | 0.706 V | 0.567 V | 0.886 V |
+| Comparator delay at 0.5, 1 and 1.5 times the triangle's slope, rising | cmp, two instances | 6.25, 5.24, 4.78 ns | 7.74, 6.57, 6.06 ns | 4.52, 4.06, 3.97 ns |
+| Ron of the PMOS and NMOS | predrv and hbridge | 1.52, 0.84 Ω | 1.38, 0.75 Ω | 1.67, 0.97 Ω |
+| Edge delay, rising, at -60, 0 and 60 mA | predrv and hbridge, 15 load currents | 2.23, 5.53, 6.06 ns | 2.04, 5.69, 6.28 ns | 2.52, 5.51, 6.09 ns |
+| Rin, Rfb | loopnet | 249.8, 499.6 kΩ | 277.3, 554.6 kΩ | 220.9, 441.8 kΩ |
+| C1, C2, Rz, Ccm | loopnet | 41.7 pF, 41.6 pF, 49.2 kΩ, 35.1 pF | 46.6 pF, 46.6 pF, 54.6 kΩ, 39.4 pF | 37.0 pF, 37.0 pF, 43.5 kΩ, 31.0 pF |
+
+These come from `signoff sim` of the model bench at the nominal point of each corner with VBAT at 3.6 V (schematics, the OTA extracted), at commit 109862e, whose decks are those of today. The comparator's delays are timed from its own trip point at 0.9 V common mode, so they read shorter than the cmp_delay row, which takes the worst over 0.35 to 1.45 V from the zero crossing at VDDA 1.71 V.
+
+Each bridge edge is placed at its pwm edge plus the delay of an ideal step with the same volt-seconds, taken from the table at the load current of that instant, so dead time and the current-dependent error of each edge (design review R1) are in the model. Each mismatch sample also gives the OTA's offset and its slope against input common mode, both comparators' trip points and delays (and so their skew), and every resistor of the network.
+
+The agreement bench runs the same block decks, the whole transistor channel at the corner's battery with a 4 kHz tone at the 16 mW level, and the model on the same tone. Each output is averaged over whole carrier periods and a sine fitted over half a tone period, 25 µs after the tone starts (doc/failures.md, Model and agreement).
+
+`make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md.
+
+The logic has three checks, each a command bench with no corners. `logic_bench` runs verif/logic_bench.sv around the model in Verilator through enable, mute with a full-scale tone present, hand-over, run, en low, a clock stop and a restart, and prints its failed checks; it then runs verif/reset_tb.sv in Icarus, which starts ctrl with every input and state unknown and counts unknown outputs after reset. `logic_flow` takes ctrl through the stock OpenROAD flow for sky130hd (scripts/logic_flow) with the slow and fast Liberty views and a 5 % derate, and prints the worst setup and hold slack and the routing and antenna violations. ctrl's divider comes out of reset straight from en, without a synchroniser, so its first toggle may come one clock late; the mute and hand-over do not depend on it, and the SDC bounds en as an asynchronous input.
+
 ## Operation
 
 While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 12 carrier periods (30 µs, 3.3 time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 12 periods ctrl hands pwm to the comparators at a triangle vertex, once both comparators agreed with the mute pattern at the vertex before, and releases hold at the same edge. The agreement goes through a flop of its own, since with a signal present a comparator edge can fall on the sampling edge. From then on a clock gate stops every flop of ctrl but the divider. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
@@ -111,6 +137,8 @@ make test                # the measurement tests alone
 While working, one bench at one corner runs with `make bench BENCH=efficiency CORNER=ss VBAT=2.7 TEMP=-20`, which prints the bench's figures and their source.
 
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges that the locked corners do not visit, and writes doc/crossings.md.
+
+`make model` builds the model, `make thd-long`, `make budget` and `make datasheet` run the records above (outside CI), and `make logic-bench`, `make reset-test` and `make logic-flow` run the logic's checks alone.
 
 `make core` draws the integrator OTA in Magic and signs it off in its own configuration, signoff/ota.toml, in about 10 s (doc/ota_layout.md).
 

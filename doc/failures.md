@@ -99,6 +99,12 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **A comparator edge could fall on the edge that samples it.** ctrl sampled cmp_p and cmp_n straight into sel at a triangle vertex, on the view that neither comparator switches there. That holds at zero input, where they switch in mid-ramp, but with a signal present during mute an integrator output can sit at a vertex level, and its comparator then switches close to the vertex. A run with a full-scale 4 kHz tone from en (the efficiency deck at tt with amp = 0.75 and t_tone = 2 us, run by ngspice on the deck that `signoff sim` wrote, schematic except the extracted OTA) put an edge of cmp_p 0.02 ns from the rising clock edge at 108.75 us, inside any flop's setup and hold window, and sel drives both the pwm mux and hold. The agreement with the mute pattern is now sampled into a flop of its own (agree_q), and sel takes agree_q at the next vertex, so a metastable sample has a whole clock period to resolve. Hand-over comes one vertex later, at 35.0 us in place of 33.75 us. The same run handed over at 112.5 us, 14.5 us before the tone's zero crossing, with no return to mute. The start-up bench prints the margin at zero input (sample_margin_ns).
 - **Gating ctrl's clock after hand-over saved no simulation time.** Every flop but the divider now takes its clock through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), closed by sel, so the counter, the synchroniser, agree_q, sel and the mute pattern's flop stop toggling after hand-over. This is ordinary practice for logic that has finished its work. It was tried as a lever on CI's cost: the idle deck at tt (118 us, 73 us after hand-over) took 229 CPU s with the ctrl of e1db793 and 235 s with the gate and the agreement flop above, two runs side by side (`signoff sim`, schematic except the extracted OTA), with the same figures (0.748 mW). The bypass of unchanged devices already skips the quiet flops, and the time steps are set by the clock, comparator and bridge edges, which the gate does not remove. The gate is kept, since it costs nothing and the flops it stops include sel, whose latch returned to mute in earlier runs.
 
+## Model and agreement
+
+The agreement bench first took the fundamental of outp - outn by a DFT over one whole 4 kHz period, as the tone benches do, so its channel ran the efficiency deck's 312 µs. At tt that run took 1,620 CPU s on this machine with no other run beside it, and CI runs it at three corners. A least-squares sine over half a tone period of the raw outp - outn was tried next and rejected: on a test signal of a 1.2 V sine with a 0.8 V square carrier at 800 kHz it read 1.208 V, because over half a tone period the carrier's first moment in each period does not cancel. The fit now runs on the means of whole carrier periods, which carry no switching, and reads that signal within 0.1 %. On the 312 µs run at tt the half-period fit gave 1.0161 V against 1.0180 V from the whole-period DFT, and the model 1.0207 V against 1.0208 V, so the error moved from 0.28 % to 0.45 % against the row's 3 %. The deck now runs 190 µs.
+
+The model's THD at 1 kHz and 16 mW reads -72.9 dB at tt and -71.1 dB at ss on the nominal parameters, closer to the -70 dB row than the plan's budget of -73 dB for four sources suggested. Splitting it by parameter group (`make budget`) shows that the largest share is the OTA's bandwidth, which the plan did not budget: with all else ideal a single-pole OTA of 20.7 MHz gives -76.3 dB and one of 1 GHz the model's floor of -100.6 dB (design review R24). No circuit was changed for it.
+
 ## Simulator set-ups tried
 
 Each run below is the ripple deck at tt, 5.0 V and -20 °C, run by ngspice directly on the deck that `signoff sim` wrote, with four to seven runs side by side on the 8-core machine. The first window (0 to 30 us) ends before hand-over, so it gives the cost of start-up and mute only and no mute_returns. The step ceiling is the fourth argument of `tran`. Without it ngspice caps the step at the deck's 10 ns print step.
