@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import raw
+from .crossings import limit_text
 from .bench import Channel
 from .waveform import MeasureError
 
@@ -91,15 +92,6 @@ def worst(row, figures):
 
 def corner_of(where):
     return where.split("_", 1)[0]
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if "unit" in row else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}{unit}"
-    if "max" in row:
-        return f"≤ {row['max']}{unit}"
-    return f"≥ {row['min']}{unit}"
 
 
 def status(row, figures):
