@@ -122,7 +122,8 @@ build/model/Vmodel_top: $(MODEL_DEPENDS) model/model_top.sv
 	test -x $@
 
 # self-checking bench of ctrl in the channel model, on the typical parameters
-logic-bench: build/logic_bench/Vlogic_bench | $(STAMP)
+# the venv is made only when missing, since a planted fault's copy has newer sources than its build
+logic-bench: build/logic_bench/Vlogic_bench $(if $(wildcard $(STAMP)),,$(STAMP))
 	$(PYTHON) -m torrentmeas.model --params tests/cases/model/typical.json --case logic \
 		--write-input build/logic_bench/input.txt
 	build/logic_bench/Vlogic_bench +params=build/logic_bench/input.txt
