@@ -33,10 +33,18 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 32a0f21
 | ota_pm: OTA loop in its network, extracted | ≥ 60° | 69.9° | 67.8° (ff) | met |
 | ota_cm_pm: CMFB loop, extracted | ≥ 45° | 68.9° | 66.1° (ff) | met |
 | trigen_pm: V-to-I loop and level servo | ≥ 45° | 60.8° | 60.7° (ss) | met |
-| agreement, thd, psrr | model rows | | | pending: model not built |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | logic rows | | | pending: logic bench and flow not built |
+| thd: 1 kHz, 16 mW, 3.6 V, 10 samples a corner (model) | ≤ -70 dB | -72.80 dB | -71.07 dB (ss, sample 2) | met ¹ |
+| thd_stretch | ≤ -80 dB | -72.80 dB | -71.07 dB (ss) | stretch, not met ¹ |
+| psrr: 100 mV at 217 Hz on 3.6 V, 10 samples a corner (model) | ≥ 65 dB | 70.70 dB | 70.70 dB (ss and tt, sample 10) | met ¹ |
+| psrr_stretch | ≥ 70 dB | 70.70 dB | 70.70 dB | stretch, met ¹ |
+| agreement: model against transistors, differential output amplitude at 4 kHz | ≤ 3 % | 0.45 % | @AGREE@ | met ¹ |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | (tt only) | met ¹ |
+| logic_setup, logic_hold: slow and fast views, 5 % derate | ≥ 0 ns | 1.403, 0.156 ns | (tt only) | met ¹ |
+| logic_route: routing and antenna violations | 0 | 0 | (tt only) | met ¹ |
 
 Each tone record begins 25 µs after the tone starts from zero (design review R19), so the THD of these single 4 kHz periods (0.07 to 0.10 %) no longer carries the loop's settling, against 0.17 to 0.40 % at f9abd95. They are still not the specification's -70 dB row, which is judged at 1 kHz on the model.
+
+¹ The model and logic rows are newer than the run at 32a0f21, and their figures come from `signoff sim` of their own benches on this machine at commits 109862e to 22aaeb1, whose circuits are those of 32a0f21: the model bench with its 10 samples at tt, ss and ff (30 runs), the agreement bench at each corner, and the logic benches once. The agreement at tt was first run with a whole-period record (0.28 %); 0.45 % is the half-period fit of today's bench on that run's waveforms (doc/failures.md, Model and agreement). A clean-clone `.ci/run` of ba7eba8 was started on this machine and stopped after 50 minutes, when none of its first eight channel runs had finished (see Simulation set-up and rate).
 
 The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). In the same run the planted fault with a servo filter capacitor 16 times too large fails trigen_pm, and the pre-driver fault fails bridge_overlap.
 
@@ -68,6 +76,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | ota_cm_range: gain over 0.90 to 1.60 V input CM, VDDA 1.71 V | ≤ 1 dB | | 0.33 dB (ss, 85 °C) | met |
 | clip_recovery: 4 kHz at twice full scale, 2.7 V (ss) | ≤ 10 µs | | 20 µs (ss) | missed, pending |
 | mute_returns_efficiency, _power, _ripple, _clipping | 0 | 0 | 0 | met |
+| psrr_nominal: PSRR of the network as drawn, no mismatch (model) | ≥ 65 dB | 204.8 dB | (tt only) | met ¹ |
 
 The comparator's offset sigma misses the architecture's 3 mV budget at each of the three rows of our own that hold it, and they stand in signoff/pending. A folded cascode with one mirror in the signal path reached 2.05 mV but bent the triangle's ramp by 3.3 % at ss, 85 °C, so it was taken back (doc/failures.md, cmp).
 
@@ -172,3 +181,7 @@ The clean-clone run of `.ci/run` at commit 32a0f21 took 2,263 s (37 minutes 43 s
 | all | 124 | 16,675 | |
 
 That is far over the 9,000 CPU seconds that a two-core machine allows before the model's runs, so on two cores this CI would take about 140 minutes against CI's 120. It stands in signoff/pending (ci_cpu), with the levers tried in doc/failures.md (CPU seconds for a two-core machine).
+
+The model, agreement and logic benches add to that. Measured on this machine with `signoff sim`, one model bench run (five block decks and the model's THD and PSRR cases) takes about 24 CPU s, and the rows thd, psrr and psrr_nominal take 31 of them. An agreement run is its block decks, one channel run of 190 µs and the model, three runs in all. logic_flow takes 120 to 170 CPU s and logic_bench about 60 s with its Verilator build. The two new planted faults take one model run and one logic bench run.
+
+This machine runs the channel far slower than the one that ran 32a0f21. The efficiency deck at tt had used 1,250 CPU s alone when it was stopped, against 598 s measured before, and the agreement's 312 µs channel run at tt took 1,620 CPU s alone. A clean-clone `.ci/run` of ba7eba8 built, passed its tests and signed off signoff/ota.toml (SIGNOFF PASS), but after 50 minutes none of the first eight channel runs of signoff/torrent_bridge.toml had finished, each past 48 CPU minutes against 870 s for a ripple run at 32a0f21, close to the 60 minutes that the channel benches then allowed, so it was stopped. Those benches now allow 120 minutes.
