@@ -214,7 +214,7 @@ def plot_startup(path, vdda, vbat, folder):
     bottom.set_ylabel("V")
     bottom.set_xlabel("Time (µs)")
     bottom.legend(fontsize=7, loc="upper left")
-    top.set_title("Power-up and enable at tt, 3.6 V, input shorted (schematic, extracted OTA)", fontsize=9)
+    top.set_title("Start-up at tt, 3.6 V, input shorted (schematic, extracted OTA)", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "datasheet_startup.png")
     plt.close(figure)
