@@ -132,10 +132,10 @@ def loss_shares(nominal, values):
             "predrv and hbridge, ripple, dead time and switching (rest of the efficiency run)": rest}, total
 
 
-def table(title, unit, shares, total, limit, note):
+def table(title, unit, shares, total, limit, note, total_label="total"):
     lines = [f"## {title}", "", note, "", f"| Block | Share ({unit}) |", "|---|---|"]
     lines += [f"| {name} | {value:.3g} |" for name, value in shares.items()]
-    lines += [f"| total | {total:.3g} |", f"| specification | {limit} |", ""]
+    lines += [f"| {total_label} | {total:.3g} |", f"| specification | {limit} |", ""]
     return "\n".join(lines)
 
 
@@ -169,7 +169,7 @@ def main(argv=None):
                 f"Model runs on the {len(samples)} mismatch samples of the model bench at tt, one group from the circuits at a time."))
     print(table("Output offset", "mV, three sigma", offsets, transistor_offset, "≤ 20 mV",
                 f"From the model bench's block simulations of {len(samples)} samples at tt; the total is the worst "
-                f"sample of the transistor offset bench ({arguments.values_run})."))
+                f"sample of the transistor offset bench ({arguments.values_run}).", "total, worst transistor sample"))
     print(table("Idle output noise, 20 Hz to 20 kHz", "µV rms", noise_uv, noise_total * 1e6,
                 "no row; SNR against full scale " + f"{20 * math.log10(FULL_SCALE_RMS / noise_total):.1f} dB",
                 "An estimate from .noise on the front end with the modulator replaced by its averaged gain (benches/noise.sp); "

@@ -108,6 +108,8 @@ The agreement bench runs the same block decks, the whole transistor channel at t
 
 `make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md.
 
+`make budget`, with the idle, efficiency and offset figures of the clean-clone run at 32a0f21 given to it as a values file, splits the model's -72.9 dB of THD at tt into -76.4 dB from the OTA's bandwidth, -82.6 dB from the bridge's edge error against current, -84.6 dB from the comparators and about -100 dB from each other group (power sum -74.9 dB). PSRR's worst sample (70.7 dB) is the feedback network's imbalance, with the OTA's offset against common mode at 83.5 dB. The output offset is 11.3 mV at three sigma from the OTA alone and 1.0 mV from the resistors, the idle noise estimate 60.8 µV rms (50.5 from the OTA, 33.8 from the resistors), and the loss at 16 mW 2.1 mW (idle 0.74, conduction 1.18, the rest 0.18) against the 5.33 mW that 75 % allows.
+
 The logic has three checks, each a command bench with no corners. `logic_bench` runs verif/logic_bench.sv around the model in Verilator through enable, mute with a full-scale tone present, hand-over, run, en low, a clock stop and a restart, and prints its failed checks; it then runs verif/reset_tb.sv in Icarus, which starts ctrl with every input and state unknown and counts unknown outputs after reset. `logic_flow` takes ctrl through the stock OpenROAD flow for sky130hd (scripts/logic_flow) with the slow and fast Liberty views and a 5 % derate, and prints the worst setup and hold slack and the routing and antenna violations. ctrl's divider comes out of reset straight from en, without a synchroniser, so its first toggle may come one clock late; the mute and hand-over do not depend on it, and the SDC bounds en as an asynchronous input.
 
 ## Operation
