@@ -31,3 +31,16 @@ def test_model_amplitude_from_its_window_means():
     figures = {"waveform": (time[:600], np.zeros(600), difference[:600])}
     with pytest.raises(MeasureError):
         agreement.model_amplitude(figures, 61e-6, 4e3)
+
+
+def test_transistor_amplitude_over_half_a_tone_period(tmp_path):
+    from test_bench import VBAT, channel_raw
+
+    path = tmp_path / "channel.raw"
+    channel_raw(path, depth=0.3)
+    amplitude, start, handover = agreement.transistor_amplitude(path, 1.8, VBAT, 4e3)
+    # BD outputs of depth 0.3 differ on average by 0.3 VBAT sin, 1.08 V at its peak
+    assert amplitude == pytest.approx(0.3 * VBAT, rel=1e-2)
+    assert start == pytest.approx(25e-6, abs=1e-8)
+    channel_raw(path, depth=0.15)
+    assert agreement.transistor_amplitude(path, 1.8, VBAT, 4e3)[0] == pytest.approx(0.15 * VBAT, rel=1e-2)

@@ -87,8 +87,8 @@ def fitted_amplitude(time, difference, bounds, tone):
 def transistor_amplitude(path, vdda, vbat, tone):
     """Fitted amplitude of outp - outn over half a tone period once settled, and where it starts."""
     channel = Channel(path, vdda, vbat)
-    start, _ = channel.record(tone)
-    bounds = channel.periods_within(start, start + RECORD_PERIODS / tone)
+    start, stop = channel.record(tone, RECORD_PERIODS)
+    bounds = channel.periods_within(start, stop)
     amplitude = fitted_amplitude(channel.time, channel["outp"] - channel["outn"], bounds, tone)
     return amplitude, start, channel.handover()
 
