@@ -37,14 +37,14 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 32a0f21
 | thd_stretch | ≤ -80 dB | -72.80 dB | -71.07 dB (ss) | stretch, not met ¹ |
 | psrr: 100 mV at 217 Hz on 3.6 V, 10 samples a corner (model) | ≥ 65 dB | 70.70 dB | 70.70 dB (ss and tt, sample 10) | met ¹ |
 | psrr_stretch | ≥ 70 dB | 70.70 dB | 70.70 dB | stretch, met ¹ |
-| agreement: model against transistors, differential output amplitude at 4 kHz | ≤ 3 % | 0.45 % | @AGREE@ | met ¹ |
+| agreement: model against transistors, differential output amplitude at 4 kHz | ≤ 3 % | 0.45 % | 1.59 % (ff) | met ¹ |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | (tt only) | met ¹ |
 | logic_setup, logic_hold: slow and fast views, 5 % derate | ≥ 0 ns | 1.403, 0.156 ns | (tt only) | met ¹ |
 | logic_route: routing and antenna violations | 0 | 0 | (tt only) | met ¹ |
 
 Each tone record begins 25 µs after the tone starts from zero (design review R19), so the THD of these single 4 kHz periods (0.07 to 0.10 %) no longer carries the loop's settling, against 0.17 to 0.40 % at f9abd95. They are still not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
-¹ The model and logic rows are newer than the run at 32a0f21, and their figures come from `signoff sim` of their own benches on this machine at commits 109862e to 22aaeb1, whose circuits are those of 32a0f21: the model bench with its 10 samples at tt, ss and ff (30 runs), the agreement bench at each corner, and the logic benches once. The agreement at tt was first run with a whole-period record (0.28 %); 0.45 % is the half-period fit of today's bench on that run's waveforms (doc/failures.md, Model and agreement). A clean-clone `.ci/run` of ba7eba8 was started on this machine and stopped after 50 minutes, when none of its first eight channel runs had finished (see Simulation set-up and rate).
+¹ The model and logic rows are newer than the run at 32a0f21, and their figures come from `signoff sim` of their own benches on this machine at commits 109862e to 22aaeb1, whose circuits are those of 32a0f21: the model bench with its 10 samples at tt, ss and ff (30 runs), the agreement bench at each corner, and the logic benches once. The agreement at tt was first run with a whole-period record (0.28 %); 0.45 % is the half-period fit of today's bench on that run's waveforms (doc/failures.md, Model and agreement). The agreement at ss (0.19 %) and ff (1.59 %) comes from `signoff sim` of today's bench at 4c49de6. A clean-clone `.ci/run` of ba7eba8 was started on this machine and stopped after 50 minutes, when none of its first eight channel runs had finished (see Simulation set-up and rate).
 
 The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). In the same run the planted fault with a servo filter capacitor 16 times too large fails trigen_pm, and the pre-driver fault fails bridge_overlap.
 
