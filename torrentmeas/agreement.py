@@ -5,7 +5,6 @@ Run by signoff as the command of the agreement bench: python3 -m torrentmeas.agr
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -66,16 +65,10 @@ def channel_deck(header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
 
 
-def run_channel(folder, header, netlist):
-    deck = folder / "channel.sp"
-    deck.write_text(channel_deck(header, netlist))
-    log = folder / "channel.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"the channel run failed; see {log}")
-    return folder / "channel.raw"
+def run_channel(corner):
+    (corner.folder / "channel.sp").write_text(channel_deck(corner.header, corner.netlist))
+    model_bench.run_deck(corner, "channel")
+    return corner.folder / "channel.raw"
 
 
 def fitted_amplitude(time, difference, bounds, tone):
@@ -119,7 +112,7 @@ def main():
         stimulus = deck_parameters(DECK.read_text())
         params, _ = model_bench.extract(corner)
         (corner.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-        channel = run_channel(corner.folder, corner.header, corner.netlist)
+        channel = run_channel(corner)
         amplitude, start, handover = transistor_amplitude(channel, corner.vdd, corner.vbat, stimulus["tone"])
         figures = model.run(params, "tone", corner.folder, frequency=stimulus["tone"], amplitude=stimulus["amp"],
                             vcm_in=stimulus["vcm_in"], tone_s=stimulus["t_tone"], record_s=start, periods=1, waveform=True)

@@ -87,13 +87,17 @@ def simulate(corner, block, values):
     left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
     if left:
         raise RunError(f"{block}: deck values {', '.join(left)} not filled in")
-    deck = corner.folder / f"{block}.sp"
-    deck.write_text(text)
-    (corner.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (corner.folder / f"{block}.sp").write_text(text)
+    return run_deck(corner, block)
 
+
+def run_deck(corner, block):
+    """Run BLOCK.sp in the corner's folder on one thread, keep its CPU seconds, and return its
+    printout; a non-zero exit or a fault in the printout raises."""
+    (corner.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(corner.folder / f"{block}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", f"{block}.sp"], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner.cpu[block] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
