@@ -136,10 +136,11 @@ def run_one(bench, crossing, arguments, out):
     return result.returncode, result.stdout + result.stderr, extracted
 
 
-def commit():
+def commit(own=("doc/crossings.md",)):
+    """The commit that a record was made at, and whether tracked files other than its own outputs had changed."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
-    changed = [line for line in changed.splitlines() if not line.endswith("doc/crossings.md")]
+    changed = [line for line in changed.splitlines() if not line.endswith(own)]
     return head + (" with uncommitted changes" if changed else "")
 
 

@@ -7,7 +7,6 @@ import argparse
 import copy
 import json
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, noise, raw, spectrum
+from .crossings import commit
 from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,11 +49,6 @@ def spread(params, scale):
 
 def spread_ns(params):
     return 1e9 * max(np.ptp(params["bridge"]["delay_rise_s"]), np.ptp(params["bridge"]["delay_fall_s"]))
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "an uncommitted tree"
 
 
 def sweep_rows(name, points, x_unit, y_unit):
@@ -110,7 +105,7 @@ def main(argv=None):
             if result:
                 spreads.append((scale, spread_ns(scaled), result["thd_db"]))
 
-    revision = commit()
+    revision = commit(own=("doc/model-results.md", "doc/model-results.csv"))
     folder = Path(arguments.out)
     csv_lines = [f"# written by make thd-long (torrentmeas/long.py) at {revision}", "sweep,x,x_unit,y,y_unit"]
     csv_lines += sweep_rows("thdn_level", [(r["pload_mw"], r["thdn_db"]) for _, r in levels], "mW", "dB")
