@@ -68,7 +68,7 @@ test: $(STAMP)
 # one bench at one corner; every block is a schematic until it is drawn
 bench: ctrl ota-layout sim
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
-	@echo "source: extracted layout of ota (capacitance only), schematics of bias, trigen, loopnet, cmp, predrv and hbridge, and ctrl from the kit's extracted cells"
+	@echo "source: extracted layout of ota (capacitance only, parallel fingers merged), schematics of bias, trigen, loopnet, cmp, predrv and hbridge, and ctrl from the kit's extracted cells"
 
 signoff: ctrl ota-layout sim
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
@@ -91,12 +91,19 @@ centre-samples: ctrl ota-layout sim $(STAMP)
 # integrator OTA layout, then its own sign-off on the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-ota-layout: build/ota/ota.gds
+ota-layout: build/ota/ota.gds build/ota/ota_extracted.spice
 
 build/ota/ota.gds: scripts/ota_layout.tcl
 	rm -rf build/ota && mkdir -p build/ota
 	$(MAGIC) scripts/ota_layout.tcl > build/ota.log 2>&1 </dev/null
 	test -s $@
+
+# Magic gives each finger its own device. The simulations take the fingers merged into one device
+# with nf, which costs each channel run about a tenth less.
+build/ota/ota_extracted.spice: build/ota/ota.gds scripts/ota_extract.tcl scripts/merge_fingers.py spice/ota.spice
+	rm -rf build/ota/extract && mkdir -p build/ota/extract
+	cd build/ota/extract && OTA_GDS=../ota.gds $(MAGIC) ../../../scripts/ota_extract.tcl > ../extract.log 2>&1 </dev/null
+	/usr/bin/python3 scripts/merge_fingers.py build/ota/extract/ota_flat.spice spice/ota.spice $@
 
 core: ota-layout sim $(STAMP)
 	PATH="$(CURDIR)/$(SIM):$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/ota.toml

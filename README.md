@@ -17,7 +17,7 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 32a0f21, that is one `signoff run signoff/torrent_bridge.toml`, except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says Magic extracted it. "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
+Every figure below comes from the clean-clone run of `.ci/run` at commit 32a0f21, that is one `signoff run signoff/torrent_bridge.toml`, except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says the project extracted it (Magic's extraction of the layout with its parallel fingers merged, doc/ota_layout.md). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|

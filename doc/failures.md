@@ -282,3 +282,27 @@ A machine of this project may have only two cores, and CI has 120 minutes, so th
 | Coarse, then fine sweep for the comparator's trip point | cmp_offset, 3 samples | 43 CPU s | 8 CPU s, the same figures within 0.005 mV |
 
 A profile of the channel (`rusage all` on the first 20 us of the idle deck at tt) shows why the set-up has little left to give. The circuit has 4,657 equations, 2,489 of them from ctrl's extracted cells, because the kit's MOSFET models carry a body resistor network (rbodymod = 1) with internal nodes on every device. Device evaluation takes 57 % of the time, factorisation 26 % and the solve 8 %, and a quarter of all time points are rejected. Half of the accepted steps are under 0.11 ns, and most of those sit within 20 ns of a bridge output edge: each output swings 3.6 V in about 0.6 ns, and ngspice takes about 60 steps of 0.02 to 0.3 ns to pass it and grow its step again. That cost is set by the power stage's own edges, not by a tolerance, and the tone records cannot be shorter than their one 4 kHz period plus settling. The 13 tone and clipping runs alone took 11,838 CPU s side by side on 8 cores, so the budget is not met (ci_cpu in signoff/pending).
+
+#### Where a channel run's time goes
+
+A later machine ran the channel about twice as slowly per core as the one above, and eight runs side by side each took 2.3 times as long as one run alone, so eight cores did the work of about 3.5 (the first eight channel runs of a clean-clone run of ba7eba8 each passed 48 CPU minutes, against about 1,250 CPU s for the efficiency run at tt alone). Each ngspice process holds 535 MB. The kit's models take their sheet resistance and threshold shift from each instance's own size, so ngspice keeps a model of its own for every transistor, and each Newton iteration walks about a thousand of them through memory. The time then follows the number of transistors more than the activity. Each probe below is the first 40 us of the efficiency deck at tt (start-up, mute and hand-over at 35 us), run by ngspice on the deck that `signoff sim` wrote, three to five runs side by side, so only the figures of one table row set against each other count.
+
+| Change to the deck | CPU s | Newton iterations | Accepted, rejected points |
+|---|---|---|---|
+| none (alone on the machine) | 152 | 31,841 | 5,758, 1,993 |
+| none (five runs side by side) | 217 | 31,841 | 5,758, 1,993 |
+| itl4 = 40 | 220 | 31,841 | 5,758, 1,993 |
+| vntol = 1e-5 | 219 | 31,817 | 5,872, 2,021 |
+| abstol = 1e-10 | 219 | 32,299 | 5,835, 1,985 |
+| none (four runs side by side) | 244 | 31,841 | 5,758, 1,993 |
+| a second ctrl on the same inputs, its outputs on dummy loads | 439 | 32,626 | 5,863, 1,988 |
+| a second ctrl with every input held low | 434 | 32,729 | 5,867, 2,028 |
+| a second pair of predrv and hbridge on the same pwm, with its own receiver | 308 | 33,376 | 6,035, 2,067 |
+| none (three runs side by side) | 226 | 31,841 | 5,758, 1,993 |
+| ctrl's extracted capacitors left out | 212 | 34,979 | 5,877, 1,953 |
+| ctrl's coupling capacitors moved to ground | 242 | 34,458 | 6,065, 2,144 |
+| none (three runs side by side) | 242 | 31,841 | 5,758, 1,993 |
+| the ngspice of the machine's PATH (45, with the predictor) | 258 | 34,648 | 5,699, 1,934 |
+| the OTA's 119 extracted fingers merged into 52 devices with nf | 219 | 32,786 | 5,885, 2,043 |
+
+A larger iteration limit per point changed nothing, so the rejected points fail the truncation check, not Newton. ctrl's 466 transistors cost about as much as the other 401 and the resistors and capacitors together, and a copy of ctrl held still costs as much as one that switches, because bypass saves the evaluation of a quiet transistor but not the walk through its model. Synthesising ctrl to count carrier periods with a 4-bit counter and to copy tri_clk in a latch gave 426 transistors in place of 466 (Yosys onto the same cells), since its nine flops of 28 transistors stay, so it was not taken. The merge of the OTA's fingers was taken (doc/ota_layout.md): it changes no device's binning, size or junctions and reads ota_loop within 0.15 degrees, and it costs each channel run about a tenth less.

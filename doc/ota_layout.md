@@ -50,21 +50,23 @@ Magic's extraction writes ad, as, pd and ps for every finger, so the junctions c
 
 Each transistor keeps the schematic's finger count, with the generator's width per finger equal to the schematic's w/nf. Each sense resistor (w = 1 um, l = 1000 um) is drawn as 20 segments of 50 um in series, which LVS merges back into l = 1000 um. In the extracted netlist every segment carries its own head resistance of about 0.38 kohm, so each sense resistor simulates about 7 kohm (2.3 %) above the single schematic device. The Miller resistors are single 50 um segments, as in the schematic.
 
-LVS compares the layout with spice/ota.spice, which lost its estimated wire loads once the OTA was drawn. The extracted netlist carries the drawn wiring in their place, and every channel bench of signoff/torrent_bridge.toml simulates that netlist. The ota_loop bench loads the extracted OTA with the schematic of the feedback network (spice/loopnet.spice, through `[spice] include` in signoff/ota.toml).
+LVS compares the layout with spice/ota.spice, which lost its estimated wire loads once the OTA was drawn. The extracted netlist carries the drawn wiring in their place, and every channel bench of signoff/torrent_bridge.toml simulates that netlist.
+
+Magic extracts each finger as a device of its own, 119 in all. `make ota-layout` extracts the flattened layout itself (scripts/ota_extract.tcl, capacitance only) and scripts/merge_fingers.py then merges the fingers that share model, length, finger width, gate, body and both channel nets into one device with the summed width, nf and the sum of their junctions, which leaves 52 devices, the dummies included, with every one of Magic's 433 capacitors. Both configurations take that netlist through the `extracted` key, and signoff's LVS checks it against the schematic. The kit bins a device by its width per finger and draws its mismatch from its whole area, so the merged device simulates as its fingers did. Each device costs every time step of the channel about the same, so the merge took about a tenth off each channel run (the first 40 us of the efficiency deck at tt, three runs side by side: 219 CPU s against 242 s). ota_loop reads the same margins within 0.15 degrees. The ota_loop bench loads the extracted OTA with the schematic of the feedback network (spice/loopnet.spice, through `[spice] include` in signoff/ota.toml).
 
 ## Results
 
-From `make core` at 30cddf3 (`signoff run signoff/ota.toml`, SIGNOFF PASS). Every figure below comes from the extracted layout, with capacitance only.
+From `signoff run signoff/ota.toml` with the merged netlist above, at the commit that brought it in (SIGNOFF PASS). Every figure below comes from the extracted layout, with capacitance only.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ota_pm_extracted (deg, at least 60) | 69.9 | 70.9 | 67.8 |
-| loop crossover (MHz) | 7.15 | 6.82 | 7.26 |
-| GBW (MHz) | 16.7 | 16.1 | 16.4 |
-| A0 (dB) | 89.5 | 91.2 | 85.4 |
+| ota_pm_extracted (deg, at least 60) | 69.9 | 71.1 | 67.7 |
+| loop crossover (MHz) | 7.15 | 6.88 | 7.22 |
+| GBW (MHz) | 16.7 | 16.3 | 16.3 |
+| A0 (dB) | 89.5 | 91.3 | 85.4 |
 | CMFB phase margin (deg) | 68.9 | 71.3 | 66.1 |
-| CMFB crossover (MHz) | 3.09 | 2.83 | 3.26 |
-| supply current (uA) | 170 | 149 | 191 |
+| CMFB crossover (MHz) | 3.09 | 2.84 | 3.25 |
+| supply current (uA) | 170 | 150 | 189 |
 
 | Check | Result |
 |---|---|
