@@ -56,7 +56,7 @@ Magic extracts each finger as a device of its own, 119 in all. `make ota-layout`
 
 ## Results
 
-From `signoff run signoff/ota.toml` with the merged netlist above, at the commit that brought it in (SIGNOFF PASS). Every figure below comes from the extracted layout, with capacitance only.
+From `signoff run signoff/ota.toml` with the merged netlist above, on the working tree that was committed as 8a475d5 (SIGNOFF PASS). Every figure below comes from the extracted layout, with capacitance only.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
