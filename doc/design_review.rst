@@ -244,7 +244,9 @@ period and by the tone's phase, found eight more cases.
        not kept: a clock gate on ctrl after hand-over (no saving, kept as ordinary practice), a
        ripple record of half a tone period (its worst moved at tt, 85 C) and a longer step
        ceiling (1 % fewer iterations). The cost per microsecond is set by the bridge edges, which
-       take about 60 steps under 0.3 ns each.
+       take about 60 steps under 0.3 ns each, and by the transistor count, since the kit gives
+       every transistor a model of its own: the OTA's extracted fingers are merged into devices
+       with nf, which takes about a tenth off each channel run (doc/failures.md).
      - ``.ci/run`` prints its CPU seconds. The clean-clone run at 32a0f21 spent 16,675 s in
        its 124 bench runs (file times), about 140 minutes on two cores. Not met: ``ci_cpu``
        stands in signoff/pending with the attempts and the two-core time.

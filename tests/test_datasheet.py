@@ -64,3 +64,13 @@ def test_efficiency_estimate_meets_its_measured_point():
     assert curve[0, 1] < curve[1, 1]
     with pytest.raises(DatasheetError):
         datasheet.efficiency_curve({"idle": [("tt", 0.738)]}, 2.36, [16.0])
+
+
+def test_places_as_signoff_writes_them():
+    # signoff's values.csv writes the place with spaces, a run folder with underscores
+    values = {"idle": [("tt vbat=3.6", 0.738)], "efficiency": [("ff vbat=3.6", 87.1), ("tt vbat=3.6", 88.4)]}
+    curve = datasheet.efficiency_curve(values, 2.36, [16.0])
+    assert curve[0, 1] == pytest.approx(88.4, rel=1e-9)
+    assert datasheet.corner_of("ss temp=-20 vbat=5.0") == "ss"
+    assert datasheet.corner_of("tt sample 1") == "tt"
+    assert datasheet.corner_of("ff_vbat_2.7") == "ff"

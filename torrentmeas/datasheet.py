@@ -91,7 +91,9 @@ def worst(row, figures):
 
 
 def corner_of(where):
-    return where.split("_", 1)[0]
+    """The corner of a values file's place, which signoff writes as "tt vbat=3.6" or "tt sample 1"
+    (and a run folder as tt_vbat_3.6)."""
+    return where.strip().replace("_", " ").split(" ", 1)[0]
 
 
 def status(row, figures):
