@@ -248,8 +248,9 @@ period and by the tone's phase, found eight more cases.
        every transistor a model of its own: the OTA's extracted fingers are merged into devices
        with nf, which takes about a tenth off each channel run (doc/failures.md).
      - ``.ci/run`` prints its CPU seconds. The clean-clone run at 32a0f21 spent 16,675 s in
-       its 124 bench runs (file times), about 140 minutes on two cores. Not met: ``ci_cpu``
-       stands in signoff/pending with the attempts and the two-core time.
+       its 124 bench runs (file times), about 140 minutes on two cores. The one at 2926651, with
+       the model's, agreement and logic runs, took 7,751 s and 56,931 CPU s on a slower machine.
+       Not met: ``ci_cpu`` stands in signoff/pending with the attempts and these figures.
    * - R17
      - The start-up run at ff never settled: after hand-over the output's per-period mean
        alternated by about 20 mV between adjacent periods, a dead zone near zero input.

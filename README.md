@@ -17,40 +17,40 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 32a0f21, that is one `signoff run signoff/torrent_bridge.toml`, except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says the project extracted it (Magic's extraction of the layout with its parallel fingers merged, doc/ota_layout.md). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
+Every figure below comes from the clean-clone run of `.ci/run` at commit 2926651, that is one `signoff run signoff/torrent_bridge.toml` (SIGNOFF OPEN, with only the rows of signoff/pending open), except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says the project extracted it (Magic's extraction of the layout with its parallel fingers merged, doc/ota_layout.md). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | gain_tt: gain at 4 kHz, 3.6 V | 5.5 to 6.5 dB | 6.05 dB | (tt only) | met |
 | pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
-| pout_thd: THD at that power | ≤ 1 % | 0.100 % | 0.100 % (tt) | met |
-| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.4 % | 87.0 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.419, 0.409 | 0.492 (ff, -20 °C) | met |
+| pout_thd: THD at that power | ≤ 1 % | 0.084 % | 0.097 % (ss) | met |
+| efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.4 % | 87.1 % (ff) | met |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.423, 0.413 | 0.428 (ff, -20 °C) | met |
 | switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0, 0 | 0 | met |
-| offset: 10 mismatch samples | ≤ 20 mV | | 5.58 mV | met |
+| offset: 10 mismatch samples | ≤ 20 mV | | 6.86 mV (sample 1) | met |
 | idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.738 mW | (tt only) | met |
 | startup: power-up, then en to settled output | ≤ 200 µs | 36.0 µs | 36.0 µs | met |
-| ota_pm: OTA loop in its network, extracted | ≥ 60° | 69.9° | 67.8° (ff) | met |
+| ota_pm: OTA loop in its network, extracted | ≥ 60° | 69.9° | 67.7° (ff) | met |
 | ota_cm_pm: CMFB loop, extracted | ≥ 45° | 68.9° | 66.1° (ff) | met |
 | trigen_pm: V-to-I loop and level servo | ≥ 45° | 60.8° | 60.7° (ss) | met |
-| thd: 1 kHz, 16 mW, 3.6 V, 10 samples a corner (model) | ≤ -70 dB | -72.80 dB | -71.07 dB (ss, sample 2) | met ¹ |
-| thd_stretch | ≤ -80 dB | -72.80 dB | -71.07 dB (ss) | stretch, not met ¹ |
-| psrr: 100 mV at 217 Hz on 3.6 V, 10 samples a corner (model) | ≥ 65 dB | 70.70 dB | 70.70 dB (ss and tt, sample 10) | met ¹ |
-| psrr_stretch | ≥ 70 dB | 70.70 dB | 70.70 dB | stretch, met ¹ |
-| agreement: model against transistors, differential output amplitude at 4 kHz | ≤ 3 % | 0.45 % | 1.59 % (ff) | met ¹ |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | (tt only) | met ¹ |
-| logic_setup, logic_hold: slow and fast views, 5 % derate | ≥ 0 ns | 1.403, 0.156 ns | (tt only) | met ¹ |
-| logic_route: routing and antenna violations | 0 | 0 | (tt only) | met ¹ |
+| thd: 1 kHz, 16 mW, 3.6 V, 10 samples a corner (model) | ≤ -70 dB | -72.80 dB | -71.05 dB (ss, sample 6) | met |
+| thd_stretch | ≤ -80 dB | -72.80 dB | -71.05 dB (ss) | stretch, not met |
+| psrr: 100 mV at 217 Hz on 3.6 V, 10 samples a corner (model) | ≥ 65 dB | 70.73 dB | 70.70 dB (ss, sample 1) | met |
+| psrr_stretch | ≥ 70 dB | 70.73 dB | 70.70 dB | stretch, met |
+| agreement: model against transistors, differential output amplitude at 4 kHz | ≤ 3 % | 0.52 % | 1.41 % (ff) | met |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | (tt only) | met |
+| logic_setup, logic_hold: slow and fast views, 5 % derate | ≥ 0 ns | 1.403, 0.156 ns | (tt only) | met |
+| logic_route: routing and antenna violations | 0 | 0 | (tt only) | met |
 
 Each tone record begins 25 µs after the tone starts from zero (design review R19), so the THD of these single 4 kHz periods (0.07 to 0.10 %) no longer carries the loop's settling, against 0.17 to 0.40 % at f9abd95. They are still not the specification's -70 dB row, which is judged at 1 kHz on the model.
 
-¹ The model and logic rows are newer than the run at 32a0f21, and their figures come from `signoff sim` of their own benches on this machine at commits 109862e to 22aaeb1, whose circuits are those of 32a0f21: the model bench with its 10 samples at tt, ss and ff (30 runs), the agreement bench at each corner, and the logic benches once. The agreement at tt was first run with a whole-period record (0.28 %); 0.45 % is the half-period fit of today's bench on that run's waveforms (doc/failures.md, Model and agreement). The agreement at ss (0.19 %) and ff (1.59 %) comes from `signoff sim` of today's bench at 4c49de6. A clean-clone `.ci/run` of ba7eba8 was started on this machine and stopped after 50 minutes, when none of its first eight channel runs had finished (see Simulation set-up and rate).
+The model, agreement and logic rows run in the same CI run: the model bench with its 10 samples at tt, ss and ff and once at tt for psrr_nominal (31 runs), the agreement bench at each corner, and the logic benches once. Their figures are as the commands printed them (model, schematic and extracted OTA, RTL and routed logic).
 
 The level servo's phase margin comes from the overshoot of the per-period mean of tri after a 1 pC step, recorded 440 µs after it and refused unless the mean has settled (review R11). In the same run the planted fault with a servo filter capacitor 16 times too large fails trigen_pm, and the pre-driver fault fails bridge_overlap.
 
 ![receiver current over one 4 kHz period, and the integrator outputs against the triangle](doc/channel_tt.png)
 
-The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in the clean-clone run at 32a0f21 (extracted OTA, schematics elsewhere). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
+The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in the clean-clone run at 2926651 (extracted OTA, schematics elsewhere). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
 
 Rows of our own, from the design review, the block budgets and the pre-driver's budget, in the same run:
 
@@ -62,7 +62,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 1.049 V | | met |
 | mute_common_mode_low_input: the same at ss, 0.8 V input CM | ≥ 0.90 V | | 0.928 V | met |
 | idle_switching: bad periods at idle | 0 | 0 | | met |
-| idle_alternation_tt, idle_alternation: largest change of the per-period mean between adjacent carrier periods at idle, each corner's battery | ≤ 10 mV | 2.12 mV | 3.99 mV (ff); no figure at ss in that run | missed at ss in that run, whose idle deck ended before its record (hand-over comes at 38.75 µs at ss); the deck now runs 102 µs, and CI passed on the landing of 75c672f, so the row was met there (that run's figure is not kept here) |
+| idle_alternation_tt, idle_alternation: largest change of the per-period mean between adjacent carrier periods at idle, each corner's battery | ≤ 10 mV | 3.22 mV | 5.61 mV (ff), 2.45 mV (ss) | met |
 | triangle_amplitude, -20 and 85 °C | 0.54 to 0.96 V | 0.725, 0.687 V | 0.541 V (ss, 85 °C) and 0.958 V (ff, -20 °C) | met |
 | triangle_slope_match: up against down | ≤ 2 % | 0.11, 0.01 % | 0.17 % (ss, 85 °C) | met |
 | triangle_slope_range: slope over 0.4 to 1.4 V | ≤ 2 % | 1.04, 1.38 % | 1.38 % (tt, 85 °C) | met |
@@ -70,19 +70,19 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
 | dead_time_rise_battery, dead_time_fall_battery at 2.7 and 5.0 V | 1.5 to 4 ns | | 1.92, 1.89 ns (ff, 2.7 V) | met |
 | bridge_overlap_battery at 2.7 and 5.0 V | 0 ns | 0 | 0 | met |
-| cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.2 ns (ss) | met |
+| cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.1 ns (ss) | met |
 | cmp_offset_035, _090, _145: offset sigma at 0.35, 0.9 and 1.45 V CM, 30 samples | ≤ 3 mV | 6.09, 4.02, 4.72 mV | | missed, pending |
-| centre_offset: integrators' common mode less the triangle's mean, sigma of 30 samples | ≤ 3.6 mV | 1.81 mV | | met |
+| centre_offset: integrators' common mode less the triangle's mean, sigma of 30 samples | ≤ 3.6 mV | 1.95 mV | | met |
 | ota_cm_range: gain over 0.90 to 1.60 V input CM, VDDA 1.71 V | ≤ 1 dB | | 0.33 dB (ss, 85 °C) | met |
 | clip_recovery: 4 kHz at twice full scale, 2.7 V (ss) | ≤ 10 µs | | 20 µs (ss) | missed, pending |
 | mute_returns_efficiency, _power, _ripple, _clipping | 0 | 0 | 0 | met |
-| psrr_nominal: PSRR of the network as drawn, no mismatch (model) | ≥ 65 dB | 204.8 dB | (tt only) | met ¹ |
+| psrr_nominal: PSRR of the network as drawn, no mismatch (model) | ≥ 65 dB | 181.5 dB | (tt only) | met |
 
 The comparator's offset sigma misses the architecture's 3 mV budget at each of the three rows of our own that hold it, and they stand in signoff/pending. A folded cascode with one mirror in the signal path reached 2.05 mV but bent the triangle's ramp by 3.3 % at ss, 85 °C, so it was taken back (doc/failures.md, cmp).
 
 The start-up row had no figure at ff at f9abd95 because the output's per-period mean alternated between adjacent carrier periods. The alternation came from the simulator, not from a coupling in the circuit: at ngspice's trtol of 7 a single step of 5 to 10 ns could hold a comparator edge and the bridge edge after it, so that side lost its 5.4 ns of pre-driver delay (doc/failures.md, The start-up wobble at ff). The idle and start-up decks now set trtol = 2. The tone decks keep trtol = 7 for CI's time, so their edges can carry up to one step of timing error; their figures lie far inside their rows.
 
-The triangle's mean still sits off VREF by its mismatch (about 50 mV sigma), but the OTA's common mode now follows it through trigen's follower (tri_cm), and the OTA's CMFB has an integrating trim path, so the bridges' common-mode duty follows only the 1.81 mV of centre_offset. `make centre-samples` ran the power bench at ss on the two samples whose triangle mean lay furthest from VREF, 35.3 mW at 0.41 and 0.40 % THD (doc/crossings.md). doc/crossings.md also gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
+The triangle's mean still sits off VREF by its mismatch (about 50 mV sigma), but the OTA's common mode now follows it through trigen's follower (tri_cm), and the OTA's CMFB has an integrating trim path, so the bridges' common-mode duty follows only the 1.95 mV of centre_offset. `make centre-samples` ran the power bench at ss on the two samples whose triangle mean lay furthest from VREF, 35.3 mW at 0.41 and 0.40 % THD (doc/crossings.md). doc/crossings.md also gives the block benches at the crossings of the specification's ranges that the locked corners do not visit (`make crossings`, outside CI).
 
 ## Model and logic
 
@@ -92,7 +92,7 @@ The `model` bench is one command (torrentmeas/model_bench.py) that simulates the
 
 | Parameter | Block deck | tt | ss | ff |
 |---|---|---|---|---|
-| OTA gain, single-pole unity-gain frequency | ota in its network | 29,985, 20.7 MHz | 36,771, 18.3 MHz | 17,957, 22.8 MHz |
+| OTA gain, single-pole unity-gain frequency | ota in its network | 29,986, 20.7 MHz | 37,195, 18.4 MHz | 17,815, 22.5 MHz |
 | Triangle peak to peak | bias and trigen, one settled period of 50 points | 0.706 V | 0.567 V | 0.886 V |
 | Comparator delay at 0.5, 1 and 1.5 times the triangle's slope, rising | cmp, two instances | 6.25, 5.24, 4.78 ns | 7.74, 6.57, 6.06 ns | 4.52, 4.06, 3.97 ns |
 | Ron of the PMOS and NMOS | predrv and hbridge | 1.52, 0.84 Ω | 1.38, 0.75 Ω | 1.67, 0.97 Ω |
@@ -100,15 +100,15 @@ The `model` bench is one command (torrentmeas/model_bench.py) that simulates the
 | Rin, Rfb | loopnet | 249.8, 499.6 kΩ | 277.3, 554.6 kΩ | 220.9, 441.8 kΩ |
 | C1, C2, Rz, Ccm | loopnet | 41.7 pF, 41.6 pF, 49.2 kΩ, 35.1 pF | 46.6 pF, 46.6 pF, 54.6 kΩ, 39.4 pF | 37.0 pF, 37.0 pF, 43.5 kΩ, 31.0 pF |
 
-These come from `signoff sim` of the model bench at the nominal point of each corner with VBAT at 3.6 V (schematics, the OTA extracted), at commit 109862e, whose decks are those of today. The comparator's delays are timed from its own trip point at 0.9 V common mode, so they read shorter than the cmp_delay row, which takes the worst over 0.35 to 1.45 V from the zero crossing at VDDA 1.71 V.
+These come from `signoff sim` of the model bench at the nominal point of each corner with VBAT at 3.6 V (schematics, the OTA extracted with its fingers merged): tt from `make thd-long` at 717e71a, ss and ff at the same commit. Only the OTA's figures moved from those of the OTA extracted finger by finger (36,771 and 18.3 MHz at ss, 17,957 and 22.8 MHz at ff). The comparator's delays are timed from its own trip point at 0.9 V common mode, so they read shorter than the cmp_delay row, which takes the worst over 0.35 to 1.45 V from the zero crossing at VDDA 1.71 V.
 
 Each bridge edge is placed at its pwm edge plus the delay of an ideal step with the same volt-seconds, taken from the table at the load current of that instant, so dead time and the current-dependent error of each edge (design review R1) are in the model. Each mismatch sample also gives the OTA's offset and its slope against input common mode, both comparators' trip points and delays (and so their skew), and every resistor of the network.
 
 The agreement bench runs the same block decks, the whole transistor channel at the corner's battery with a 4 kHz tone at the 16 mW level, and the model on the same tone. Each output is averaged over whole carrier periods and a sine fitted over half a tone period, 25 µs after the tone starts (doc/failures.md, Model and agreement).
 
-`make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md.
+`make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md, which now holds the figures of the clean-clone run at 2926651.
 
-`make budget`, with the idle, efficiency and offset figures of the clean-clone run at 32a0f21 given to it as a values file, splits the model's -72.9 dB of THD at tt into -76.4 dB from the OTA's bandwidth, -82.6 dB from the bridge's edge error against current, -84.6 dB from the comparators and about -100 dB from each other group (power sum -74.9 dB). PSRR's worst sample (70.7 dB) is the feedback network's imbalance, with the OTA's offset against common mode at 83.5 dB. The output offset is 11.3 mV at three sigma from the OTA alone and 1.0 mV from the resistors, the idle noise estimate 60.8 µV rms (50.5 from the OTA, 33.8 from the resistors), and the loss at 16 mW 2.1 mW (idle 0.74, conduction 1.18, the rest 0.18) against the 5.33 mW that 75 % allows.
+`make budget` at 717e71a, with the figures of the clean-clone run at 2926651 given to it as a values file, splits the model's -72.9 dB of THD at tt into -76.3 dB from the OTA's bandwidth, -82.6 dB from the bridge's edge error against current, -84.6 dB from the comparators and about -100 dB from each other group (power sum -74.9 dB). PSRR's worst sample (70.7 dB) is the feedback network's imbalance, with the OTA's offset against common mode at 81.4 dB. The output offset is 8.65 mV at three sigma from the OTA alone and 0.96 mV from the resistors, against 6.86 mV in the worst transistor sample, the idle noise estimate 60.8 µV rms (50.5 from the OTA, 33.8 from the resistors), and the loss at 16 mW 2.1 mW (idle 0.74, conduction 1.18, the rest 0.18) against the 5.33 mW that 75 % allows.
 
 The logic has three checks, each a command bench with no corners. `logic_bench` runs verif/logic_bench.sv around the model in Verilator through enable, mute with a full-scale tone present, hand-over, run, en low, a clock stop and a restart, and prints its failed checks; it then runs verif/reset_tb.sv in Icarus, which starts ctrl with every input and state unknown and counts unknown outputs after reset. `logic_flow` takes ctrl through the stock OpenROAD flow for sky130hd (scripts/logic_flow) with the slow and fast Liberty views and a 5 % derate, and prints the worst setup and hold slack and the routing and antenna violations. ctrl's divider comes out of reset straight from en, without a synchroniser, so its first toggle may come one clock late; the mute and hand-over do not depend on it, and the SDC bounds en as an asynchronous input.
 
@@ -155,35 +155,35 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone run at 32a0f21 returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21 and 2926651 returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
 
 Each tone record is the mute (12 carrier periods, hand-over at 35.0 µs, 38.75 µs at ss), the tone from zero at 36 µs and one 4 kHz period from 25 µs after it, so the tone benches run 312 µs. Offset and idle take 20 carrier periods from 10 µs after hand-over (98 and 102 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 100 µs.
 
-The clean-clone run of `.ci/run` at commit 32a0f21 took 2,263 s (37 minutes 43 seconds) on 8 cores, within the 45-minute budget; its spec check took 2,118 s and its fault runs 112 s. Its line of CPU seconds read 0, because `times` ran in a pipeline and timed a subshell; that line is mended in 76ed2a7. Its runs, in seconds of one core each (every run is one ngspice process on one thread, eight side by side, timed from the file times of its run folder), add up to 16,675 s, against 16,960 s at f9abd95 with 32 runs fewer:
+The clean-clone run of `.ci/run` at commit 2926651 (empty HOME, `CI=true`, 8 cores) took 7,751 s (129 minutes 11 seconds) and 56,931 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 7,196 s and its fault runs 473 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 55,958 s:
 
 | Bench | Runs | Seconds, all runs | Longest run |
 |---|---|---|---|
-| ripple | 6 | 5,203 | 1,208 (ff_temp_-20_vbat_5.0) |
-| offset | 10 | 2,685 | 299 (tt_sample_7) |
-| efficiency | 3 | 2,271 | 810 (ss_vbat_3.6) |
-| power | 3 | 1,994 | 678 (ff_vbat_2.7) |
-| startup | 4 | 1,294 | 349 (tt) |
-| idle | 3 | 1,045 | 406 (tt_vbat_3.6) |
-| clipping | 1 | 473 | 473 (ss_vbat_2.7) |
-| centre | 30 | 384 | 14 (tt_sample_15) |
-| trigen_loop | 3 | 351 | 118 (ff) |
-| clkstop | 2 | 330 | 179 (ff) |
-| bridge | 9 | 291 | 34 (tt_vbat_3.6) |
-| trigen | 6 | 124 | 22 (ff_temp_85) |
-| cmp_delay | 3 | 76 | 26 (ff_vdd_1.71) |
-| cmp_offset | 30 | 72 | 3 (tt_sample_1) |
-| sequence | 2 | 52 | 28 (ff_vbat_5.0) |
-| ota_cm | 6 | 27 | 5 (ff_temp_-20_vdd_1.71) |
-| ota_loop | 3 | 3 | 1 (ff) |
-| all | 124 | 16,675 | |
+| ripple | 6 | 16,557 | 3,776 (ff_temp_-20_vbat_5.0) |
+| offset | 10 | 7,257 | 823 (tt_sample_7) |
+| efficiency | 3 | 6,771 | 2,360 (tt_vbat_3.6) |
+| power | 3 | 6,575 | 2,308 (ss_vbat_2.7) |
+| agreement | 3 | 4,406 | 1,628 (ff) |
+| startup | 4 | 3,900 | 1,041 (ss_vcm_in_0.8) |
+| idle | 3 | 3,445 | 1,199 (ss) |
+| clipping | 1 | 1,500 | 1,500 (ss_vbat_2.7) |
+| clkstop | 2 | 1,149 | 608 (ff) |
+| bridge | 9 | 914 | 121 (tt_vbat_3.6) |
+| centre | 30 | 819 | 42 (tt_sample_23) |
+| trigen_loop | 3 | 722 | 258 (tt) |
+| model | 31 | 685 | 51 (ss_vbat_3.6_sample_5) |
+| trigen | 6 | 404 | 93 (ss_temp_-20) |
+| cmp_delay | 3 | 240 | 96 (tt_vdd_1.71) |
+| cmp_offset | 30 | 194 | 13 (tt_sample_29) |
+| logic_flow | 1 | 184 | 184 (tt) |
+| sequence | 2 | 152 | 77 (ff_vbat_5.0) |
+| ota_cm | 6 | 39 | 9 (ss_temp_-20_vdd_1.71) |
+| logic_bench | 1 | 39 | 39 (tt) |
+| ota_loop | 3 | 5 | 2 (tt) |
+| all | 160 | 55,958 | |
 
-That is far over the 9,000 CPU seconds that a two-core machine allows before the model's runs, so on two cores this CI would take about 140 minutes against CI's 120. It stands in signoff/pending (ci_cpu), with the levers tried in doc/failures.md (CPU seconds for a two-core machine).
-
-The model, agreement and logic benches add to that. Measured on this machine with `signoff sim`, one model bench run (five block decks and the model's THD and PSRR cases) takes about 24 CPU s, and the rows thd, psrr and psrr_nominal take 31 of them. An agreement run is its block decks, one channel run of 190 µs and the model, three runs in all. logic_flow takes 120 to 170 CPU s and logic_bench about 60 s with its Verilator build. The two new planted faults take one model run and one logic bench run.
-
-This machine runs the channel far slower than the one that ran 32a0f21. The efficiency deck at tt had used 1,250 CPU s alone when it was stopped, against 598 s measured before, and the agreement's 312 µs channel run at tt took 1,620 CPU s alone. A clean-clone `.ci/run` of ba7eba8 built, passed its tests and signed off signoff/ota.toml (SIGNOFF PASS), but after 50 minutes none of the first eight channel runs of signoff/torrent_bridge.toml had finished, each past 48 CPU minutes against 870 s for a ripple run at 32a0f21, close to the 60 minutes that the channel benches then allowed, so it was stopped. Those benches now allow 120 minutes.
+That run is over CI's 120 minutes and far over the 12,000 CPU seconds that a two-core machine allows, and it stands in signoff/pending (ci_cpu). It ran on a machine that runs one channel deck about twice as slowly as the one that ran 32a0f21 (2,263 s for the whole CI, 16,675 s in its bench runs, before the model, agreement and logic runs were added), and where eight runs side by side each take about 2.3 times as long as one alone. Each ngspice process holds 535 MB, since the kit's models give every transistor a model of its own, and a run's time follows its transistor count (doc/failures.md, Where a channel run's time goes). The OTA's extracted fingers are now merged into devices with nf, which takes about a tenth off every channel run. The 13 tone and clipping records, each one 4 kHz period after settling, took 31,403 s of this run.
