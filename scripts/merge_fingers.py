@@ -6,9 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+from netlist_spice import stable_capacitors
+
 DEVICE = re.compile(r"(?i)^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S*fet\S*)\s+(.*)$")
-CAPACITOR = re.compile(r"(?i)^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUMMED = ("ad", "as", "pd", "ps")
+MATE = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(ValueError):
@@ -33,10 +35,8 @@ def merge(lines):
     groups = {}
     order = []
     others = []
-    capacitors = []
     for line in lines:
         device = DEVICE.match(line)
-        capacitor = CAPACITOR.match(line)
         if device:
             name, drain, gate, source, body, model, rest = device.groups()
             values = parameters(rest)
@@ -53,11 +53,7 @@ def merge(lines):
             group["w"] += values["w"]
             group["nf"] += fingers
             for item in SUMMED:
-                mate = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[item] if swapped else item
-                group[item] += values.get(mate, 0.0)
-        elif capacitor:
-            if capacitor.group(3) != "0":
-                capacitors.append((tuple(sorted(capacitor.group(1, 2))), capacitor.group(3)))
+                group[item] += values.get(MATE[item] if swapped else item, 0.0)
         else:
             others.append(line)
 
@@ -69,9 +65,7 @@ def merge(lines):
         junctions = " ".join(f"{item}={group[item]:.6g}" for item in SUMMED)
         devices.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
                        f"{junctions} w={group['w']:.6g} l={length:.6g} nf={group['nf']:.0f}")
-    # Magic writes the capacitors in a different order on each run, so they are sorted
-    caps = [f"C{index} {a} {b} {value}" for index, ((a, b), value) in enumerate(sorted(capacitors))]
-    return others, devices, caps
+    return devices, others
 
 
 def main(argv=None):
@@ -98,14 +92,14 @@ def main(argv=None):
 
     body = [line for line in lines[headers[0] + 1:ends[0]] if line and not line.startswith("*")]
     try:
-        others, devices, caps = merge(body)
+        devices, others = merge(body)
     except NetlistError as error:
         raise SystemExit(f"merge_fingers: {error}")
-    out = [f"* {name}, extracted by Magic, parallel fingers merged by scripts/merge_fingers.py",
-           f".subckt {name} {' '.join(ports)}", *devices, *others, *caps, ".ends", ""]
-    Path(args.output).write_text("\n".join(out))
+    # capacitors of zero dropped, the others sorted as netlist_spice does for the standard cells
+    out = stable_capacitors([f".subckt {name} {' '.join(ports)}", *devices, *others, ".ends"])
+    Path(args.output).write_text("\n".join([f"* {name}, extracted by Magic, parallel fingers merged by scripts/merge_fingers.py", *out, ""]))
     print(f"merge_fingers: {sum(1 for line in body if DEVICE.match(line))} fingers into {len(devices)} devices, "
-          f"{len(caps)} capacitors")
+          f"{sum(1 for line in out if line.startswith('C'))} capacitors")
 
 
 if __name__ == "__main__":
