@@ -103,6 +103,8 @@ Each entry gives what was seen, its cause and the fix now in the design.
 
 The agreement bench first took the fundamental of outp - outn by a DFT over one whole 4 kHz period, as the tone benches do, so its channel ran the efficiency deck's 312 µs. At tt that run took 1,620 CPU s on this machine with no other run beside it, and CI runs it at three corners. A least-squares sine over half a tone period of the raw outp - outn was tried next and rejected: on a test signal of a 1.2 V sine with a 0.8 V square carrier at 800 kHz it read 1.208 V, because over half a tone period the carrier's first moment in each period does not cancel. The fit now runs on the means of whole carrier periods, which carry no switching, and reads that signal within 0.1 %. On the 312 µs run at tt the half-period fit gave 1.0161 V against 1.0180 V from the whole-period DFT, and the model 1.0207 V against 1.0208 V, so the error moved from 0.28 % to 0.45 % against the row's 3 %. The deck now runs 190 µs.
 
+`make datasheet` first refused the values of a real sign-off run ("no idle or efficiency figure at tt"). Its tests had used places written as run folders are named (tt_vbat_3.6), while signoff's values.csv writes them with spaces (tt vbat=3.6), so no place read as a corner. The reader now takes either, with a test on signoff's own forms.
+
 The model's THD at 1 kHz and 16 mW reads -72.9 dB at tt and -71.1 dB at ss on the nominal parameters, closer to the -70 dB row than the plan's budget of -73 dB for four sources suggested. Splitting it by parameter group (`make budget`) shows that the largest share is the OTA's bandwidth, which the plan did not budget: with all else ideal a single-pole OTA of 20.7 MHz gives -76.3 dB and one of 1 GHz the model's floor of -100.6 dB (design review R24). No circuit was changed for it.
 
 ## Simulator set-ups tried
