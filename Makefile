@@ -47,19 +47,29 @@ logic-flow:
 # simulator
 # The benches run on the ngspice of Debian's package. The build in /usr/local/bin is configured with
 # --enable-predictor, and with it ngspice solved ctrl's flops into their other state after hand-over
-# (doc/failures.md, The simulator build). The link is made only for a build without it.
+# (doc/failures.md, The simulator build). The simulator is made only from a build without it.
+# build/sim/ngspice runs that build with jemalloc (Debian's libjemalloc2) as its memory allocator:
+# the kit gives every transistor a model of its own, and with jemalloc each channel run took about
+# a quarter less CPU time eight side by side, with results equal to the bit (doc/failures.md, Where
+# a channel run's time goes). The script adds jemalloc to any LD_PRELOAD it is given, such as the one
+# of stdbuf, through which signoff starts ngspice.
 NGSPICE ?= /usr/bin/ngspice
+JEMALLOC ?= /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
 SIM := build/sim
 
 sim: $(SIM)/ngspice
 
-$(SIM)/ngspice:
+$(SIM)/ngspice: Makefile
 	mkdir -p $(SIM)
+	test -f $(JEMALLOC)
+	printf '#!/bin/sh\n# written by make sim: Debian'"'"'s ngspice with jemalloc as its allocator (see the Makefile)\nLD_PRELOAD="$(JEMALLOC)$${LD_PRELOAD:+:$$LD_PRELOAD}" exec $(NGSPICE) "$$@"\n' > $@.tmp
+	chmod +x $@.tmp
 	printf '* simulator build\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nversion -f\n.endc\n.end\n' > $(SIM)/version.sp
-	$(NGSPICE) -b $(SIM)/version.sp > $(SIM)/version.log 2>&1
+	$@.tmp -b $(SIM)/version.sp > $(SIM)/version.log 2>&1
 	grep -q '^\*\* ngspice-' $(SIM)/version.log
 	! grep -q 'enable-predictor' $(SIM)/version.log
-	ln -sf $(NGSPICE) $@
+	LD_DEBUG=libs $@.tmp -b $(SIM)/version.sp 2>&1 | grep -q 'calling init: $(JEMALLOC)'
+	mv $@.tmp $@
 
 # measurement tests
 test: $(STAMP)

@@ -31,12 +31,17 @@ Ven en_src 0 pulse(0 {vdd} {t_en} 2n 2n 1 2)
 Ren en_src en 1k
 
 * input from 1 kohm sources
-* The tone starts from zero at t_tone, just after hand-over (35 us after t = 0), as audio follows
-* enable in use, and each tone record begins 25 us after it. With a full-scale tone present during
-* mute, ctrl waits for a zero crossing to hand over, up to 125 us more of simulation for every run.
-Vinp inp_src 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 0)
+* The tone starts at t_tone, just after hand-over (24 us after t = 0 at tt), as audio follows enable
+* in use, and each tone record begins 25 us after it. With a full-scale tone present during mute,
+* ctrl waits for a zero crossing to hand over, up to 125 us more of simulation for every run. The
+* tone starts at phase (degrees, 0 = from zero); ngspice holds a sine at its starting value before
+* its delay, so a pulse in series takes that value away until t_tone and steps in 1 ns.
+.param phase_rad={phase*3.14159265/180}
+Vinp inp_tone 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 {phase})
+Vinp_start inp_src inp_tone pulse({-amp/2*sin(phase_rad)} 0 {t_tone} 1n 1n 1 2)
 Rinp inp_src inp 1k
-Vinn inn_src 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 180)
+Vinn inn_tone 0 sin({vcm_in} {amp/2} {tone} {t_tone} 0 {phase+180})
+Vinn_start inn_src inn_tone pulse({amp/2*sin(phase_rad)} 0 {t_tone} 1n 1n 1 2)
 Rinn inn_src inn 1k
 
 * receiver

@@ -2,7 +2,7 @@
 // tri_clk is clk divided by two and sets the triangle's direction (high = rising). While muted,
 // both bridges get the pattern that the comparators would give at zero input, which toggles in the
 // middle of each ramp, so the bridge common mode sits at VBAT/2 and the integrator inputs reach their
-// operating point. After 12 carrier periods pwm is handed to the comparators at a triangle vertex
+// operating point. After 7.5 carrier periods pwm is handed to the comparators at a triangle vertex
 // where both comparators agreed with the pattern one vertex before, and hold releases the
 // integrator at the same edge. From then on only the divider is clocked.
 module ctrl (
@@ -17,13 +17,15 @@ module ctrl (
     output logic run,
     output logic hold
 );
-    // Mute length, 24 clocks = 12 carrier periods = 30 us. It must let the OTA input common mode
-    // climb from 2/3 of the input CM (bridges low before en) to its operating point through
-    // Rin || Rfb = 167 kohm into Ccm and the T network, about 54 pF, a time constant of 9 us: 30 us is
-    // 3.3 of them, which leaves 22 mV of a 0.6 V step, well inside the OTA's input range. The hold
-    // resistors zero the integrator with a 10 us time constant in the same time. Each carrier period
-    // more costs every channel run of CI 2.5 us of simulation.
-    localparam int MuteClocks = 24;
+    // Mute length, 15 clocks = 7.5 carrier periods = 18.75 us, and 2 clocks more of the synchroniser
+    // and one of the agreement. It lets the OTA input common mode climb from 2/3 of the input CM
+    // (bridges low before en) toward its operating point through Rin || Rfb = 167 kohm into Ccm and
+    // the T network, about 54 pF, a time constant of 9 us: 2.4 of them leave 0.06 V of a 0.6 V step,
+    // inside the OTA's input range, and since the comparators at zero input give the same pattern,
+    // the rest settles after hand-over as it would in mute. The hold resistors zero the integrator
+    // with a 10 us time constant in the same time. 15 keeps the counter at 4 bits, and each clock
+    // more costs every channel run of CI 1.25 us of simulation (doc/failures.md, ctrl).
+    localparam int MuteClocks = 15;
     localparam int CountBits = $clog2(MuteClocks + 1);
 
     logic enabled;

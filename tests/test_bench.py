@@ -8,7 +8,7 @@ VBAT = 3.6
 
 
 def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_back=None, battery_ma=1e-3, vdda_ma=0.5e-3, settle_at=None, handover=10e-6,
-                tone_at=0.0, cmp_shift=None, alternate=(0.0, 0.0)):
+                tone_at=0.0, cmp_shift=None, alternate=(0.0, 0.0), tone_phase=0.0):
     base = bd_channel(0.45, tone=4e3, depth=depth, step=5e-9, periods=periods)
     time = base["time"]
     # mute for the first 10 us (or until handover), then hand-over
@@ -24,8 +24,8 @@ def channel_raw(path, hold_falls=True, offset=0.0, periods=1, depth=0.3, hold_ba
     if settle_at is not None:
         # the offset decays to nothing at settle_at, so the output settles there
         outp = np.where(time < settle_at, outp, VBAT * base["outp"])
-    # the input tone starts from zero at tone_at
-    tone = np.sin(2 * np.pi * 4e3 * (time - tone_at)) * (time >= tone_at)
+    # the input tone starts at tone_at, from zero unless tone_phase (degrees) makes it start with a step
+    tone = np.sin(2 * np.pi * 4e3 * (time - tone_at) + np.radians(tone_phase)) * (time >= tone_at)
     vectors = {"time": time, "v(xdut.tri_clk)": 1.8 * base["tri_clk"], "v(xdut.hold)": hold, "v(xdut.tri)": base["tri"],
                "v(xdut.vop)": base["vop"], "v(xdut.von)": base["von"], "v(outp)": outp, "v(outn)": outn,
                "v(vbat)": np.full_like(time, VBAT), "i(vbat_src)": np.full_like(time, -battery_ma),
@@ -95,6 +95,29 @@ def test_ripple_of_a_long_enough_run(tmp_path, capsys, supplies):
     assert found["bad_periods"] == 0
 
 
+# The ripple record starts as the others do and ends 30 degrees of the tone after the second zero
+# crossing that lies at least 30 degrees inside it.
+@pytest.mark.parametrize("tone_at, tone_phase, periods, start_us, stop_us", [
+    (0.0, 0.0, 1.3, 25.0, 250.0 + 250.0 / 12),
+    # a tone that starts at its peak: crossings 62.5 us and 187.5 us after its start
+    (20e-6, 90.0, 1.0, 45.0, 207.5 + 250.0 / 12),
+    (20e-6, -90.0, 1.0, 45.0, 207.5 + 250.0 / 12)])
+def test_ripple_record_holds_both_zero_crossings(tmp_path, capsys, supplies, tone_at, tone_phase, periods, start_us, stop_us):
+    path = channel_raw(tmp_path / "channel.raw", periods=periods, tone_at=tone_at, tone_phase=tone_phase)
+    assert bench.main(["ripple", "--raw", str(path)]) == 0
+    found = figures(capsys)
+    assert found["record_start_us"] == pytest.approx(start_us, abs=0.02)
+    assert found["record_stop_us"] == pytest.approx(stop_us, abs=0.02)
+    assert found["slope_ratio"] == pytest.approx(0.45, abs=0.01)
+
+
+def test_ripple_record_without_its_second_crossing_fails(tmp_path, capsys, supplies):
+    # a tone from its peak at 20 us crosses zero at 82.5 and 207.5 us, and the record would end at 228.3 us
+    path = channel_raw(tmp_path / "channel.raw", periods=0.9, tone_at=20e-6, tone_phase=90.0)
+    assert bench.main(["ripple", "--raw", str(path)]) == 1
+    assert "before the record ends" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("tone_at, start_us", [(0.0, 25.0), (30e-6, 55.0)])
 def test_record_waits_for_the_tone_to_settle(tmp_path, capsys, supplies, tone_at, start_us):
     # hand-over at 10 us: the record starts 25 us after the tone does, never 10 us after hand-over
@@ -148,7 +171,7 @@ def test_startup_counts_from_en_to_the_settled_period(tmp_path, capsys, supplies
     # en rises at 1 us and hand-over comes at 25 us. A 50 mV offset ends at 41.5 us, inside the
     # carrier period from 40 to 42.5 us, whose mean is then 30 mV off, so the first settled period
     # starts at 42.5 us: 41.5 us after en. The OTA input common mode is 1.05 V until 30 us.
-    path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6)
+    path = channel_raw(tmp_path / "channel.raw", periods=0.36, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6)
     assert bench.main(["startup", "--raw", str(path)]) == 0
     found = figures(capsys)
     assert found["settle_us"] == pytest.approx(41.5, abs=0.01)
@@ -159,7 +182,7 @@ def test_startup_counts_from_en_to_the_settled_period(tmp_path, capsys, supplies
 
 
 def test_sample_margin_finds_an_edge_near_the_clock(tmp_path, capsys, supplies):
-    path = channel_raw(tmp_path / "channel.raw", periods=0.3, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6, cmp_shift=10e-9)
+    path = channel_raw(tmp_path / "channel.raw", periods=0.36, depth=0.0, offset=0.05, settle_at=41.5e-6, handover=25e-6, cmp_shift=10e-9)
     assert bench.main(["startup", "--raw", str(path)]) == 0
     # each edge of the synthetic run lands within 5 ns of its ideal time on the run's 5 ns grid,
     # where the clock's falling edges would read 615 ns
@@ -198,3 +221,18 @@ def test_idle_alternation_of_a_truncated_raw_fails(tmp_path, capsys, supplies):
     path.write_bytes(path.read_bytes()[:-100])
     assert bench.main(["idle", "--raw", str(path)]) == 1
     assert "truncated" in capsys.readouterr().err
+
+
+# The start-up bench gives the idle record's alternation too, from SETTLE after hand-over: with
+# hand-over at 25 us that is 35 to 85 us, after the alternation's change at 45 us.
+@pytest.mark.parametrize("alternate, step_mv", [((0.004, 0.004), 8.0), ((0.002, 0.006), 12.0), ((0.006, 0.002), 12.0)])
+def test_startup_alternation_of_a_known_output(tmp_path, capsys, supplies, alternate, step_mv):
+    path = channel_raw(tmp_path / "channel.raw", periods=0.36, depth=0.0, handover=25e-6, alternate=alternate)
+    assert bench.main(["startup", "--raw", str(path)]) == 0
+    assert figures(capsys)["alternation_mv"] == pytest.approx(step_mv, rel=1e-2)
+
+
+def test_startup_without_the_idle_record_fails(tmp_path, capsys, supplies):
+    path = channel_raw(tmp_path / "channel.raw", periods=0.32, depth=0.0, handover=25e-6)
+    assert bench.main(["startup", "--raw", str(path)]) == 1
+    assert "before 20 carrier periods" in capsys.readouterr().err

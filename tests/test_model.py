@@ -101,7 +101,9 @@ def test_ideal_gain_is_the_resistor_ratio(tmp_path):
     figures = model.run(model.ideal_params(3.6), "tone", tmp_path, frequency=1e3, amplitude=amplitude)
     expected = amplitude * 500e3 / 251e3
     assert figures["amp_diff_v"] == pytest.approx(expected, rel=0.005)
-    assert figures["handover_us"] == pytest.approx(35.0)
+    # en at 2 us, go at the second rising clock edge after it (3.75 us), the 15-clock count done at
+    # 22.5 us, and sel at the next rising edge
+    assert figures["handover_us"] == pytest.approx(23.75)
 
 
 def test_ideal_thd_case_puts_16_mw_in_the_load(tmp_path):

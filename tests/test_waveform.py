@@ -69,6 +69,28 @@ def test_tone_start_of_a_sine_from_zero(start, sign):
     assert waveform.tone_start(time, tone, 4e3) == pytest.approx(start, abs=20e-9)
 
 
+@pytest.mark.parametrize("start, phase", [(50e-6, 90.0), (50e-6, -90.0), (12.5e-6, 45.0)])
+def test_tone_start_of_a_tone_that_starts_with_a_step(start, phase):
+    # a step needs no sine's lead time: read as one, these would seem to start 4 us early
+    time = np.arange(0, 200e-6, 10e-9)
+    tone = 0.75 * np.sin(2 * np.pi * 4e3 * (time - start) + np.radians(phase)) * (time >= start)
+    assert waveform.tone_start(time, tone, 4e3) == pytest.approx(start, abs=20e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_zero_crossings_count_a_rippled_crossing_once(sign):
+    time = np.arange(0, 300e-6, 5e-9)
+    # a 4 kHz sine with 2 mV of 400 kHz ripple, which crosses zero a few times at each slow crossing,
+    # the first of them up to 2 mV / (0.1 V * 2 pi * 4 kHz) = 0.8 us before the sine does
+    signal = sign * (0.1 * np.sin(2 * np.pi * 4e3 * time + 0.3) + 2e-3 * np.sin(2 * np.pi * 400e3 * time))
+    found = waveform.zero_crossings(time, signal, 0.4 / 4e3)
+    expected = (np.arange(1, 3) * np.pi - 0.3) / (2 * np.pi * 4e3)
+    assert found.size == 2
+    assert found == pytest.approx(expected, abs=1e-6)
+    # from a later time on, only the crossings after it
+    assert waveform.zero_crossings(time, signal, 0.4 / 4e3, since=150e-6) == pytest.approx(expected[1:], abs=1e-6)
+
+
 def test_tone_start_uses_the_tone_frequency():
     # read as a 2 kHz tone, the same waveform would seem to start about 4 us early
     time = np.arange(0, 200e-6, 10e-9)

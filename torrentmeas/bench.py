@@ -15,6 +15,9 @@ from .waveform import MeasureError
 LOAD_OHMS = 32.0
 SETTLE = 10e-6
 TONE_SETTLE = 25e-6
+# the ripple record holds both zero crossings of the tone (where its worst pieces lie, within about
+# 25 degrees of them in the clean-clone runs at 2926651) with 30 degrees of the tone on either side
+CROSSING_MARGIN = 1 / 12
 GAIN = 2.0
 FULL_SCALE_OUT = 1.5
 
@@ -66,7 +69,7 @@ class Channel:
         return figures
 
     def tone_start(self, tone):
-        """When the input tone starts from zero, from the input difference."""
+        """When the input tone starts, from the input difference."""
         return waveform.tone_start(self.time, self["inp"] - self["inn"], tone)
 
     def record(self, tone, periods=1):
@@ -76,6 +79,26 @@ class Channel:
         stop = start + periods / tone
         if stop > self.time[-1] * (1 + 1e-9):
             raise MeasureError(f"the run ends at {self.time[-1] * 1e6:.1f} us, before the record ends at {stop * 1e6:.1f} us")
+        return start, stop
+
+    def crossing_record(self, tone, margin=CROSSING_MARGIN):
+        """Start and stop of a record that holds the input's next two zero crossings, each with
+        margin of a tone period on either side; it starts as record() does."""
+        start, _ = self.record(tone, periods=0)
+        crossings = waveform.zero_crossings(self.time, self["inp"] - self["inn"], 0.4 / tone, since=start + margin / tone)
+        if crossings.size < 2:
+            raise MeasureError(f"the run ends at {self.time[-1] * 1e6:.1f} us, before the record ends: it holds fewer than two zero crossings of the tone")
+        stop = crossings[1] + margin / tone
+        if stop > self.time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the run ends at {self.time[-1] * 1e6:.1f} us, before the record ends at {stop * 1e6:.1f} us")
+        return start, float(stop)
+
+    def settled(self):
+        """Start and stop of 20 carrier periods from SETTLE after hand-over."""
+        start = self.handover() + SETTLE
+        stop = start + 20 / 400e3
+        if stop > self.time[-1] * (1 + 1e-9):
+            raise MeasureError("the run ends before 20 carrier periods after settling")
         return start, stop
 
     def load_current(self):
@@ -127,7 +150,7 @@ def output_power(channel, tone):
 
 
 def slope(channel, tone):
-    start, stop = channel.record(tone)
+    start, stop = channel.crossing_record(tone)
     time = channel.time
     outp = channel.logic_edges("outp", channel.vbat)
     outn = channel.logic_edges("outn", channel.vbat)
@@ -137,14 +160,12 @@ def slope(channel, tone):
     outputs = [(channel["xdut.vop"], np.concatenate(outp)), (channel["xdut.von"], np.concatenate(outn))]
     worst, pieces = ripple.slope_ratio(time, channel["xdut.tri"], outputs, cuts, start, stop)
     bad, periods = channel.bad_periods(start, stop)
-    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods, **channel.sequence_figures(start)}
+    return {"slope_ratio": worst, "bad_periods": bad, "pieces": pieces, "periods": periods, **channel.sequence_figures(start),
+            "record_stop_us": stop * 1e6}
 
 
 def idle(channel, tone):
-    start = channel.handover() + SETTLE
-    stop = start + 20 / 400e3
-    if stop > channel.time[-1] * (1 + 1e-9):
-        raise MeasureError("the run ends before 20 carrier periods after settling")
+    start, stop = channel.settled()
     battery, analog = channel.supply_power(start, stop)
     bad, periods = channel.bad_periods(start, stop)
     return {"idle_mw": (battery + analog) * 1e3, "pbat_mw": battery * 1e3, "pvdda_mw": analog * 1e3, "bad_periods": bad,
@@ -152,10 +173,7 @@ def idle(channel, tone):
 
 
 def offset(channel, tone):
-    start = channel.handover() + SETTLE
-    stop = start + 20 / 400e3
-    if stop > channel.time[-1] * (1 + 1e-9):
-        raise MeasureError("the run ends before 20 carrier periods after settling")
+    start, stop = channel.settled()
     difference = waveform.mean(channel.time, channel["outp"] - channel["outn"], start, stop)
     return {"offset_mv": abs(difference) * 1e3}
 
@@ -185,8 +203,9 @@ def startup(channel, tone):
     during = (time >= begin + 20e-6) & (time <= handover)
     if not during.any():
         raise MeasureError("mute ended within 20 us of en")
+    # the idle record's alternation, at the corner's own battery, after the power-up
     return {"settle_us": (settled - begin) * 1e6, "handover_us": (handover - begin) * 1e6, "mute_cm_min_v": float(common[during].min()),
-            "sample_margin_ns": sample_margin(channel, begin, handover) * 1e9}
+            "sample_margin_ns": sample_margin(channel, begin, handover) * 1e9, "alternation_mv": channel.alternation(*channel.settled()) * 1e3}
 
 
 def sample_margin(channel, begin, handover):

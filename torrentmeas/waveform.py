@@ -59,9 +59,10 @@ def edges(time, signal, low, high):
     return np.array(rising), np.array(falling)
 
 
-def tone_start(time, signal, tone, fraction=0.1):
-    """Start of a sine that rises from zero: the first crossing of a fraction of its peak, less the
-    time a sine of that frequency takes to get there."""
+def tone_start(time, signal, tone, fraction=0.1, jump=50e-9):
+    """Start of a tone: the first crossing of a fraction of its peak, less the time a sine from zero
+    takes to get there. A tone that starts with a step (past twice that fraction within jump of the
+    crossing, which a 4 kHz sine from zero needs about 4 us for) starts at the crossing itself."""
     time, signal = check(time, signal)
     peak = float(np.abs(signal).max())
     if peak < 1e-3:
@@ -72,7 +73,19 @@ def tone_start(time, signal, tone, fraction=0.1):
         raise MeasureError("the tone is present from the first point, so its start is unknown")
     level = np.abs(signal[first - 1:first + 1])
     moment = np.interp(fraction * peak, level, time[first - 1:first + 1]) if level[0] < level[1] else time[first]
+    if abs(np.interp(moment + jump, time, signal)) > 2 * fraction * peak:
+        return float(moment)
     return float(moment - np.arcsin(fraction) / (2 * np.pi * tone))
+
+
+def zero_crossings(time, signal, apart, since=-np.inf):
+    """Times from since on where signal changes sign, keeping only the first of any that lie closer
+    than apart to the one kept before them, so that ripple on a slow crossing counts once."""
+    kept = []
+    for moment in crossings(time, signal, 0.0, 0):
+        if moment >= since and (not kept or moment - kept[-1] >= apart):
+            kept.append(moment)
+    return np.array(kept)
 
 
 def window(time, signal, start, stop):

@@ -4,7 +4,7 @@ module logic_bench;
     localparam longint HalfPeriodFs = 64'd625_000_000;
     localparam longint PeriodFs = 2 * HalfPeriodFs;
     localparam longint UsFs = 64'd1_000_000_000;
-    localparam int MuteClocks = 24;
+    localparam int MuteClocks = 15;
 
     logic clk = 1'b0;
     logic en = 1'b0;

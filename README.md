@@ -114,7 +114,7 @@ The logic has three checks, each a command bench with no corners. `logic_bench` 
 
 ## Operation
 
-While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 12 carrier periods (30 µs, 3.3 time constants of the OTA input common mode). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the 12 periods ctrl hands pwm to the comparators at a triangle vertex, once both comparators agreed with the mute pattern at the vertex before, and releases hold at the same edge. The agreement goes through a flop of its own, since with a signal present a comparator edge can fall on the sampling edge. From then on a clock gate stops every flop of ctrl but the divider. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
+While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 7.5 carrier periods (15 clocks, 18.75 µs; with the synchroniser and the agreement, hand-over comes about 22 µs after en, 2.4 time constants of the OTA input common mode, whose rest settles after hand-over under the same pattern). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the mute count ctrl hands pwm to the comparators at a triangle vertex, once both comparators agreed with the mute pattern at the vertex before, and releases hold at the same edge. The agreement goes through a flop of its own, since with a signal present a comparator edge can fall on the sampling edge. From then on a clock gate stops every flop of ctrl but the divider. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
 en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below the VDDA-good threshold (1.09 to 1.52 V over the crossings in doc/crossings.md, moving with VBAT and without hysteresis), each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
@@ -157,7 +157,7 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and links it into build/sim, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21 and 2926651 returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
 
-Each tone record is the mute (12 carrier periods, hand-over at 35.0 µs, 38.75 µs at ss), the tone from zero at 36 µs and one 4 kHz period from 25 µs after it, so the tone benches run 312 µs. Offset and idle take 20 carrier periods from 10 µs after hand-over (98 and 102 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 100 µs.
+Each tone record is the mute (hand-over at about 24 µs, 27.5 µs at ss), the tone from zero at 25 µs and one 4 kHz period from 25 µs after it, so the efficiency, power and clipping benches run 301 µs. The ripple bench starts its tone at its peak at 25 µs, since its worst pieces lie within about 25° of the tone's zero crossings (the clean-clone runs at 2926651), and its record runs from 25 µs after the tone starts to 30° of the tone past the second zero crossing, so it runs 235 µs and holds both crossings with the tone's negative peak. Offset and idle take 20 carrier periods from 10 µs after hand-over (87 and 90 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 112 µs, which holds the same idle record after its hand-over, so that the idle_alternation rows at ss and ff take the start-up runs and the idle bench runs at tt alone.
 
 The clean-clone run of `.ci/run` at commit 2926651 (empty HOME, `CI=true`, 8 cores) took 7,751 s (129 minutes 11 seconds) and 56,931 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 7,196 s and its fault runs 473 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 55,958 s:
 
