@@ -246,11 +246,17 @@ period and by the tone's phase, found eight more cases.
        ceiling (1 % fewer iterations). The cost per microsecond is set by the bridge edges, which
        take about 60 steps under 0.3 ns each, and by the transistor count, since the kit gives
        every transistor a model of its own: the OTA's extracted fingers are merged into devices
-       with nf, which takes about a tenth off each channel run (doc/failures.md).
+       with nf, which takes about a tenth off each channel run (doc/failures.md). ngspice then
+       runs with jemalloc as its allocator (a quarter off each channel run with eight side by
+       side, the same raw data to the bit), the mute is 15 clocks, the ripple record holds the
+       tone's two zero crossings, whose windows of 30 degrees held the worst piece in all six
+       ripple runs at 2926651, and the idle alternation at ss and ff is taken in the start-up
+       runs.
      - ``.ci/run`` prints its CPU seconds. The clean-clone run at 32a0f21 spent 16,675 s in
        its 124 bench runs (file times), about 140 minutes on two cores. The one at 2926651, with
-       the model's, agreement and logic runs, took 7,751 s and 56,931 CPU s on a slower machine.
-       Not met: ``ci_cpu`` stands in signoff/pending with the attempts and these figures.
+       the model's, agreement and logic runs, took 7,751 s and 56,931 CPU s on a slower machine,
+       and the one at 94e071d 3,811 s and 27,607 CPU s on a machine of that kind. Not met:
+       ``ci_cpu`` stands in signoff/pending with the attempts and these figures.
    * - R17
      - The start-up run at ff never settled: after hand-over the output's per-period mean
        alternated by about 20 mV between adjacent periods, a dead zone near zero input.

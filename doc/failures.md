@@ -97,6 +97,7 @@ Each entry gives what was seen, its cause and the fix now in the design.
 - **The hand-over flop still flips with Gear at the default tolerance.** With Gear, trtol = 7 and the bypass of unchanged devices, every one of eight 540 us runs (ripple at tt, ss and ff at both temperature ends, power at tt and ss) fell back to mute one to six times, and the ss, 85 C ripple run gained a bad period from it. A run saved with the flop's inner nodes (power bench, tt, 2.7 V) shows the cause: in one 4 ns step across an edge of cmp_n, with the clock high, the master and the slave latch of sel and the loop through hold and the D logic all solved to the other state. Newton found the latch's other equilibrium, and the truncation-error check passed the step because those nodes hold under 1 fF, whose charge is below ngspice's charge floor (chgtol = 1e-14 C). Two tries that did not help: a kit buffer between the flop and the gates that take sel beside a comparator output (still two to five returns a run), and a 50 ns step ceiling (returns then lasted up to 145 us, since ctrl waits for the comparators to agree with the pattern). chgtol = 1e-16 brought the nodes into the check, but a 400 us run then took over 30 minutes on a busy core. The benches now run with Gear, bypass and chgtol = 1e-15, meant to hold those nodes about as tightly as trtol = 1 did and the large nodes as loosely as trtol = 7. It did not remove the flips: in a clean-clone run of .ci/run with that setting, the tone runs at tt and ss returned to mute one to six times, and of the ff runs only the ripple run at -20 C did, once; the efficiency run at tt read a THD of 0.38 % against 0.04 % in the earlier trtol = 1 run, and the ripple runs at tt gained 2 and 1 bad periods, and a 400 us run still took about 40 minutes on a busy core. This is still open (signoff/pending, handover_flip). torrentmeas.bench prints mute_returns, the count of rises of hold after hand-over, on every tone bench, so each run shows whether it was hit.
 - **Hand-over waited up to 20 us longer with a full-scale signal.** During mute the hold path gives the integrator a gain of two, so with the signal present the comparators agree with the mute pattern only near the signal's zero crossings. This is intended, since hand-over then happens without a step, and the channel benches run long enough for it.
 - **A comparator edge could fall on the edge that samples it.** ctrl sampled cmp_p and cmp_n straight into sel at a triangle vertex, on the view that neither comparator switches there. That holds at zero input, where they switch in mid-ramp, but with a signal present during mute an integrator output can sit at a vertex level, and its comparator then switches close to the vertex. A run with a full-scale 4 kHz tone from en (the efficiency deck at tt with amp = 0.75 and t_tone = 2 us, run by ngspice on the deck that `signoff sim` wrote, schematic except the extracted OTA) put an edge of cmp_p 0.02 ns from the rising clock edge at 108.75 us, inside any flop's setup and hold window, and sel drives both the pwm mux and hold. The agreement with the mute pattern is now sampled into a flop of its own (agree_q), and sel takes agree_q at the next vertex, so a metastable sample has a whole clock period to resolve. Hand-over comes one vertex later, at 35.0 us in place of 33.75 us. The same run handed over at 112.5 us, 14.5 us before the tone's zero crossing, with no return to mute. The start-up bench prints the margin at zero input (sample_margin_ns).
+- **A mute of 12 carrier periods cost every channel run of CI 11 us it did not need.** The mute must bring the OTA input common mode from 2/3 of the input common mode to its operating point, with a time constant of 9 us. After hand-over at zero input the comparators give the same in-phase pattern as the mute, so the common mode goes on settling in the same way, and the mute needs only to bring it inside the OTA's input range. The mute is now 15 clocks (7.5 carrier periods), which leaves about 0.06 V of a 0.6 V step at hand-over and keeps the counter at 4 bits: ctrl went from 11 flops to 10 and from about 427 to 380 transistors. The start-up bench at tt read a lowest mute common mode of 1.049 V (0.998 V with a 0.8 V input common mode) against the 0.90 V of its rows, and settled 23.5 us after en; the logic bench and the reset test pass with the new count, and the hand-over fault still fails the logic bench.
 - **Gating ctrl's clock after hand-over saved no simulation time.** Every flop but the divider now takes its clock through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), closed by sel, so the counter, the synchroniser, agree_q, sel and the mute pattern's flop stop toggling after hand-over. This is ordinary practice for logic that has finished its work. It was tried as a lever on CI's cost: the idle deck at tt (118 us, 73 us after hand-over) took 229 CPU s with the ctrl of e1db793 and 235 s with the gate and the agreement flop above, two runs side by side (`signoff sim`, schematic except the extracted OTA), with the same figures (0.748 mW). The bypass of unchanged devices already skips the quiet flops, and the time steps are set by the clock, comparator and bridge edges, which the gate does not remove. The gate is kept, since it costs nothing and the flops it stops include sel, whose latch returned to mute in earlier runs.
 
 ## Model and agreement
@@ -308,3 +309,29 @@ A later machine ran the channel about twice as slowly per core as the one above,
 | the OTA's 119 extracted fingers merged into 52 devices with nf | 219 | 32,786 | 5,885, 2,043 |
 
 A larger iteration limit per point changed nothing, so the rejected points fail the truncation check, not Newton. ctrl's 466 transistors cost about as much as the other 401 and the resistors and capacitors together, and a copy of ctrl held still costs as much as one that switches, because bypass saves the evaluation of a quiet transistor but not the walk through its model. Synthesising ctrl to count carrier periods with a 4-bit counter and to copy tri_clk in a latch gave 426 transistors in place of 466 (Yosys onto the same cells), since its nine flops of 28 transistors stay, so it was not taken. The merge of the OTA's fingers was taken (doc/ota_layout.md): it changes no device's binning, size or junctions and reads ota_loop within 0.15 degrees, and it costs each channel run about a tenth less.
+
+#### The allocator, the records and the mute
+
+The time per Newton iteration pointed at memory more than arithmetic (the walk through a model per transistor, above), so three memory set-ups were compared on the first 10 us of the efficiency deck at tt, run by ngspice on the deck that `signoff sim` wrote. Every run below took the same 7,557 Newton iterations, and a 3 us run wrote raw data equal to the bit with glibc's allocator and with jemalloc, so none of them changes a figure.
+
+| Set-up | Transient seconds |
+|---|---|
+| glibc's malloc (one of four runs side by side, one of each of the first four set-ups, with one more ngspice run on the machine) | 51.6 |
+| jemalloc (Debian's libjemalloc2, by LD_PRELOAD), of the same four | 28.4 |
+| tcmalloc (libtcmalloc-minimal4), of the same four | 33.4 |
+| glibc with transparent huge pages (glibc.malloc.hugetlb = 1), of the same four | 47.0 |
+| glibc's malloc, four of eight runs side by side | 55.2, 56.3, 63.2, 63.3 |
+| jemalloc, the other four of those eight | 40.9, 44.2, 50.0, 52.2 |
+| jemalloc, eight runs side by side | 41.7 to 44.4 |
+
+With eight runs side by side jemalloc took about a quarter off each run, so `make sim` now writes build/sim/ngspice as a two-line script that runs Debian's ngspice with jemalloc preloaded. Huge pages through glibc gave nothing with eight runs side by side (63.4 s against 65.1 s on average in an earlier pair of eight). The KLU solver, which Debian's build carries but does not choose, cut the factorisation from 22.4 to 10.5 s in a pair of runs side by side but added 4 % Newton iterations, took 12 % off in all, and warned that dynamic gmin stepping failed at the operating point; since KLU runs with the earlier set-up had not finished 30 us in 13 minutes (Simulator set-ups tried, above) and any change of solver moves the flops' numerics, it was not taken. ngspice's source cannot be fetched on this machine (Debian's pool serves it no source package), so no build without the predictor and with other options was made.
+
+The records were then cut to what their rows measure:
+
+- The mute is 15 clocks in place of 24 (ctrl, below), so hand-over comes at 23.75 us at tt and 27.5 us at ss, and every tone starts at 25 us in place of 36 us: 11 us less in every channel run.
+- The ripple row's worst pieces lie near the tone's zero crossings. In all six ripple runs of the clean-clone run at 2926651 the worst piece of the whole tone period lies within 30 degrees of a zero crossing, and the worst within those windows equals the worst of the period (0.4232, 0.4127, 0.4214, 0.4020, 0.4284 and 0.4283, computed from the runs' raw files with torrentmeas.ripple). The ripple tone now starts at its peak, and the record ends 30 degrees past the second zero crossing, so the deck runs 235 us in place of 312 us. The earlier try of half a tone period (design review R16) ended before the second crossing's window and moved the worst at tt, 85 C.
+- The idle_alternation rows at ss and ff take their record from the start-up runs, which are idle after hand-over at the same corners and batteries with the same trtol = 2; the start-up deck runs 112 us in place of 100 us, and the idle bench runs at tt alone, two runs of 102 us fewer.
+
+`signoff sim` at tt of each changed bench at 94e071d (schematic except the extracted OTA, seven to ten runs side by side, all with glibc's allocator) gave the same figures as the clean-clone run at 2926651 within their spread: ripple at -20 C 0.4237 (0.4232) with no bad period and no return, efficiency 88.39 % and 6.05 dB (88.41 %, 6.05 dB), start-up 23.5 us (36.0 us, shorter by the mute) with the mute common mode at 1.049 V, idle 0.738 mW and 2.42 mV of alternation, agreement 0.61 % (0.52 %), and clock loss 0.15 mA with clk_ok falling 2.5 us after the stop. The ripple run took 1,547 s against 2,558 s at 2926651.
+
+The clean-clone run of `.ci/run` at 94e071d, with all three changes, took 3,811 s and 27,607 CPU s, against 7,751 s and 56,931 CPU s at 2926651 on a machine of the same kind, and its bench runs 26,841 s against 55,958 s (the README's table). No tone or clipping run returned to mute or gained a bad period, and every row moved by no more than its spread: ripple 0.437 worst (ff, -20 C; 0.428 at 2926651), efficiency 87.0 % worst, start-up 23.5 us, agreement 1.20 % worst, idle alternation 6.58 mV at ff (5.61 mV). It is still over CI's 45 minutes and 12,000 CPU seconds (ci_cpu in signoff/pending).

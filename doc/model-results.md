@@ -1,6 +1,6 @@
 # Model results
 
-*Written by `make thd-long` (torrentmeas/long.py) at 717e71a; the numbers are also in model-results.csv.*
+*Written by `make thd-long` (torrentmeas/long.py) at 94e071d with uncommitted changes; the numbers are also in model-results.csv.*
 
 These are long records on the real-number model (`make model`) with the block parameters of the typical corner, 3.6 V, from signoff sim of the model bench at tt. The model has no noise, so its THD+N is the distortion and the modulator's in-band residue from 20 Hz to 20 kHz. Every record starts 200 µs after its tone and holds one whole period of the load current.
 
@@ -8,10 +8,10 @@ These are long records on the real-number model (`make model`) with the block pa
 
 | Load power (mW) | THD (dB) | THD+N (dB) |
 |---|---|---|
-| 0.1 | -82.1 | -82.1 |
+| 0.1 | -81.1 | -81.1 |
 | 0.5 | -76.6 | -76.6 |
-| 2 | -73.6 | -73.6 |
-| 8.01 | -72.3 | -72.3 |
+| 2 | -73.5 | -73.5 |
+| 8.01 | -72.4 | -72.4 |
 | 16 | -72.9 | -72.9 |
 | 25 | -73.9 | -73.9 |
 | 32 | -74.6 | -74.6 |
@@ -20,13 +20,13 @@ These are long records on the real-number model (`make model`) with the block pa
 
 | Frequency (Hz) | Load power (mW) | THD (dB) | THD+N (dB) |
 |---|---|---|---|
-| 100 | 16 | -107.8 | -107.8 |
+| 100 | 16 | -107.2 | -107.2 |
 | 200 | 16 | -96.6 | -96.6 |
 | 500 | 16 | -81.6 | -81.6 |
 | 1000 | 16 | -72.9 | -72.9 |
 | 2000 | 16 | -67.9 | -67.9 |
 | 5000 | 16.3 | -63.6 | -63.6 |
-| 10000 | 17.1 | -202.8 | -202.8 |
+| 10000 | 17.1 | -214.6 | -214.6 |
 
 Harmonics above 20 kHz are not counted, so the THD at 10 kHz holds the second harmonic alone.
 
@@ -34,14 +34,14 @@ Harmonics above 20 kHz are not counted, so the THD at 10 kHz holds the second ha
 
 | Frequency (Hz) | PSRR (dB) |
 |---|---|
-| 100 | 192.5 |
-| 217 | 181.5 |
-| 500 | 169.6 |
-| 1000 | 164.8 |
-| 2000 | 136.4 |
-| 5000 | 119.6 |
-| 10000 | 99.2 |
-| 20000 | 135.6 |
+| 100 | 177.2 |
+| 217 | 207.0 |
+| 500 | 175.6 |
+| 1000 | 110.2 |
+| 2000 | 138.1 |
+| 5000 | 121.1 |
+| 10000 | 106.0 |
+| 20000 | 169.3 |
 
 The typical corner's parameters hold no mismatch, so this is the PSRR of the circuit as drawn; the specification's row is judged on the mismatch samples by the model bench.
 
@@ -54,7 +54,7 @@ The bridge's equivalent edge delays against load current come from the pre-drive
 | 0 | 0.00 | -72.9 |
 | 0.5 | 2.06 | -72.9 |
 | 1 | 4.11 | -72.9 |
-| 2 | 8.23 | -72.8 |
+| 2 | 8.23 | -72.7 |
 | 4 | 16.45 | -72.2 |
 
 ## Idle noise, an estimate
