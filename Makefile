@@ -50,8 +50,8 @@ logic-flow:
 # (doc/failures.md, The simulator build). The simulator is made only from a build without it.
 # build/sim/ngspice runs that build with jemalloc (Debian's libjemalloc2) as its memory allocator:
 # the kit gives every transistor a model of its own, and with jemalloc each channel run took about
-# a quarter less CPU time eight side by side, with results equal to the bit (doc/failures.md, Where
-# a channel run's time goes). The script adds jemalloc to any LD_PRELOAD it is given, such as the one
+# a quarter less CPU time eight side by side, with results equal to the bit (doc/failures.md, The
+# allocator, the records and the mute). The script adds jemalloc to any LD_PRELOAD it is given, such as the one
 # of stdbuf, through which signoff starts ngspice.
 NGSPICE ?= /usr/bin/ngspice
 JEMALLOC ?= /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
