@@ -51,7 +51,10 @@ Bpg_over pg_over 0 v=v(pg)-v(vtp)
 Bthrough through 0 v=u(v(ng)-v(vtn))*u(v(vtp)-v(pg))*min(max(-i(Vbat_bridge),0),max(i(Vpgnd_bridge),0))
 Bboth_on both_on 0 v=u(v(ng)-v(vtn))*u(v(vtp)-v(pg))
 
-.tran 0.1n 12.6u 0 0.2n
+* A 0.5 ns step ceiling: against 0.2 ns the dead times moved by at most 0.02 ns, the gate edges by
+* 0.02 ns and the supply currents by 0.5 % at tt 3.6 V, ss 2.7 V and ff 5.0 V, with 26,000 points in
+* place of 63,600; the edges themselves take steps far below the ceiling.
+.tran 0.1n 12.6u 0 0.5n
 .save v(in) v(pg) v(ng) v(out) v(ng_over) v(pg_over) v(through) v(both_on) v(vtn) v(vtp) v(out_p) v(out_n) i(Vbat_drive) i(Vdda) i(Vbat_idle) i(Vdda_idle) i(Vbat_idle_bridge) i(Vbat_bridge) i(Vpgnd_bridge)
 
 * last carrier period, 10.1 to 12.6 us
