@@ -1,24 +1,11 @@
 * channel fixture: supplies, clock, enable, reference, input source and receiver
-
-* KLU in place of Sparse 1.3 as the linear solver: with eight runs side by side the channel factors in
-* less than half the time and takes about a quarter less CPU in all (doc/failures.md, The solver).
-* With KLU ngspice's operating point is not to be trusted: nodes that only gmin ties down in DC (the
-* OTA's outputs and the triangle while en is low, every node with the supplies at zero) came out at
-* up to 0.4 V with every source at zero, gmin stepping ended with VDDA 1.71 V and 170 mA drawn, and
-* the transient operating point failed at tt, 85 C. So the channel decks power the channel up from
-* zero (t_up > 0) and run tran with uic: at t = 0 every source but the input is at zero, and so is
-* every node, which is the circuit's own state there, and no operating point is solved. The start-up
-* deck alone keeps Sparse and its operating point (benches/startup.sp).
-.option klu
 .include ../spice/torrent_bridge.spice
 xdut inp inn clk en vref outp outn vbat vdda agnd pgnd torrent_bridge
 
 * supplies
-* The channel powers up from zero: VBAT rises from 0.1 to 0.4 t_up, then VDDA and the reference
-* from 0.5 to 0.8 t_up, and the clock starts once VDDA is up. The tone, offset, idle and clock-stop
-* decks take t_up = 1 us, so that VDDA, behind its 0.5 ohm and 1 uF, has reached 1.68 V when en rises
-* at 2 us; t_up = 0 would put every source up at t = 0, which with uic is a step of every supply, and
-* no deck uses it.
+* With t_up > 0 the channel powers up from zero: VBAT rises from 0.1 to 0.4 t_up, then VDDA and the
+* reference from 0.5 to 0.8 t_up, and the clock starts once VDDA is up. With t_up = 0 every source is
+* up from t = 0.
 .param up_from={t_up > 0 ? 0 : 1}
 Vbat_src vbat_cell 0 pwl(0 {up_from*vbat} {0.1*t_up+1n} {up_from*vbat} {0.4*t_up+2n} {vbat})
 Rbat vbat_cell vbat 0.1

@@ -2,13 +2,13 @@
 * The tone starts as the mute ends (hand-over 24 us after t = 0) and the clock stops at 50 us,
 * so the loop has run for about 25 us when the clock goes. The figures are printed only if hold fell
 * 10 us or more before the stop; otherwise the bench prints nothing and its rows fail.
-.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=50u t_tone=25u phase=0 t_up=1u
+.param vbat=3.6 amp=0.75 tone=4k vcm_in=0.9 t_en=2u t_stop=50u t_tone=25u phase=0 t_up=0
 .include channel.inc
 .save v(xdut.clk_ok) v(xdut.run)
 * The control section cannot read t_stop, so its times are written out: the stop is at 50 us.
 .control
 set filetype=binary
-tran 10n 72u 0 50n uic
+tran 10n 72u 0 50n
 write channel.raw
 let iabs = abs(i(vsense))
 meas tran i_late max iabs from=65u to=70u

@@ -4,11 +4,6 @@
 * idle_alternation rows take at ss and ff, so that the idle bench runs at tt alone.
 .param vbat=3.6 amp=0 tone=4k vcm_in=0.9 t_up=20u t_en=24u t_stop=1 t_tone=50u phase=0
 .include channel.inc
-* Sparse 1.3 and its own operating point, not KLU and uic as in the other channel decks: here the
-* inputs stand at their common mode before the supplies come up, so the integrator inputs start from
-* 0.67 V, which only a DC solution gives and KLU's is not to be trusted (channel.inc). From a zero
-* start the mute common mode at ss with 0.8 V input common mode read 0.874 V in place of 0.928 V.
-.option sparse
 .save v(clk) v(xdut.cmp_p) v(xdut.cmp_n)
 .control
 set filetype=binary

@@ -155,7 +155,7 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The channel decks but the start-up deck solve with KLU in place of Sparse 1.3, which takes about a quarter off each run with eight side by side; since KLU's operating point is not to be trusted where only gmin ties a node down, those decks power the channel up from zero in its first microsecond and start the transient from zero with uic, so no operating point is solved (doc/failures.md, The solver). The start-up deck keeps Sparse and its operating point, since its inputs stand at their common mode before the supplies rise. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and writes build/sim/ngspice, a two-line script that runs it with jemalloc (Debian's libjemalloc2, which `.ci/run` installs) as its memory allocator, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. jemalloc takes about a quarter off each channel run with eight side by side, and a run writes the same raw data to the bit as with glibc's allocator (doc/failures.md, The allocator, the records and the mute). The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21, 2926651 and 94e071d returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and writes build/sim/ngspice, a two-line script that runs it with jemalloc (Debian's libjemalloc2, which `.ci/run` installs) as its memory allocator, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. jemalloc takes about a quarter off each channel run with eight side by side, and a run writes the same raw data to the bit as with glibc's allocator (doc/failures.md, The allocator, the records and the mute). The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21, 2926651 and 94e071d returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
 
 Each tone record is the mute (hand-over at about 24 µs, 27.5 µs at ss), the tone from zero at 25 µs and one 4 kHz period from 25 µs after it, so the efficiency, power and clipping benches run 301 µs. The ripple bench starts its tone at its peak at 25 µs, since its worst pieces lie within about 25° of the tone's zero crossings (the clean-clone runs at 2926651), and its record runs from 25 µs after the tone starts to 30° of the tone past the second zero crossing, so it runs 235 µs and holds both crossings with the tone's negative peak. Offset and idle take 20 carrier periods from 10 µs after hand-over (87 and 90 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 112 µs, which holds the same idle record after its hand-over, so that the idle_alternation rows at ss and ff take the start-up runs and the idle bench runs at tt alone.
 

@@ -336,11 +336,13 @@ The records were then cut to what their rows measure:
 
 The clean-clone run of `.ci/run` at 94e071d, with all three changes, took 3,811 s and 27,607 CPU s, against 7,751 s and 56,931 CPU s at 2926651 on a machine of the same kind, and its bench runs 26,841 s against 55,958 s (the README's table). No tone or clipping run returned to mute or gained a bad period, and every row moved by no more than its spread: ripple 0.437 worst (ff, -20 C; 0.428 at 2926651), efficiency 87.0 % worst, start-up 23.5 us, agreement 1.20 % worst, idle alternation 6.58 mV at ff (5.61 mV). It is still over CI's 45 minutes and 12,000 CPU seconds (ci_cpu in signoff/pending).
 
-#### The solver
+#### The solver, and the clock edges that ngspice steps across
 
-The KLU solver had been left out twice: runs of an earlier set-up with it had not finished 30 us in 13 minutes (Simulator set-ups tried), and a later pair of runs gained only 12 % with a warning at the operating point (above). Its operating point turned out to be the fault. With KLU, ngspice's dynamic gmin stepping failed on the efficiency deck at tt and the true gmin stepping after it ended on a state that the circuit cannot hold: VDDA at 1.7136 V behind its 0.5 ohm source, so 170 mA drawn, tri_clk at 0.79 V and VREF at 0.78 V, from which every transient started. With gmin stepping off, source stepping failed at tt, 27 C and ngspice's transient operating point then found a plausible state, but with both steppings off the transient operating point stopped with "timestep too small" at tt, 85 C, and on the ripple deck at ff, -20 C even with every supply at zero. With every supply at zero (the start-up deck at t = 0) KLU's operating point left the bias amplifier's inner node at 0.38 V and tri at 0.25 V, where Sparse 1.3 gives 0 V, and 5 us later the two integrator inputs still sat at 0.41 and 0.22 V, where Sparse gives 0.67 V on both: in DC the nodes behind off devices are tied down by gmin alone, and KLU solved them badly. That start moved the start-up run at tt to 28.5 us and its mute common mode to 1.004 V (23.5 us and 1.049 V with Sparse). In the transient every node carries its devices' capacitance, and there the two solvers agree: on the efficiency deck at tt (3.6 V, 16 mW) KLU read 88.392 % and 6.0486 dB against 88.391 % and 6.0500 dB with Sparse in the clean-clone run at 94e071d, on the power deck at tt 35.207 mW against 35.208 mW (THD 0.069 % against 0.064 %), with no return to mute in either.
+The KLU solver had been left out twice: runs of an earlier set-up with it had not finished 30 us in 13 minutes (Simulator set-ups tried), and a later pair of runs gained only 12 % with a warning at the operating point (above). It was tried a third time, and it is not taken.
 
-So the tone, offset, idle and clock-loss decks now power the channel up from zero (t_up = 1 us, with en at 2 us as before) and run tran with uic: at t = 0 every source but the input is at zero and every node starts at zero, which is the circuit's own state there, and no operating point is solved. From that start the two solvers agree to the digit: the start-up deck at tt with uic read 23.5 us, hand-over 22.2508 us after en and a mute common mode of 1.0245 V with KLU and 1.0246 V with Sparse. The start-up deck itself keeps Sparse and its operating point, since its inputs stand at their common mode before the supplies rise, so the integrator inputs start from 0.67 V, which only the DC solution gives; started from zero, its mute common mode at ss with 0.8 V input common mode read 0.874 V against the row's 0.90 V (0.928 V from the operating point in the clean-clone run at 94e071d). With KLU and uic the first 30 us of the ripple deck ran at tt, 85 C, at ff, -20 C and at ss, -20 C, where the operating point had failed, and handed over at 25.0, 23.75 and 25.0 us (23.75, 23.75 and 27.5 us with Sparse from its operating point with the supplies up).
+Its operating point is not to be trusted. With KLU, ngspice's dynamic gmin stepping failed on the efficiency deck at tt and the true gmin stepping after it ended on a state that the circuit cannot hold: VDDA at 1.7136 V behind its 0.5 ohm source, so 170 mA drawn, tri_clk at 0.79 V and VREF at 0.78 V, from which every transient started. With gmin stepping off, source stepping failed at tt, 27 C and ngspice's transient operating point then found a plausible state, but with both steppings off the transient operating point stopped with "timestep too small" at tt, 85 C, and on the ripple deck at ff, -20 C even with every supply at zero. With every supply at zero (the start-up deck at t = 0) KLU's operating point left the bias amplifier's inner node at 0.38 V and tri at 0.25 V, where Sparse 1.3 gives 0 V, and 5 us later the two integrator inputs still sat at 0.41 and 0.22 V, where Sparse gives 0.67 V on both: in DC the nodes behind off devices are tied down by gmin alone, and KLU solved them badly. That start moved the start-up run at tt to 28.5 us and its mute common mode to 1.004 V (23.5 us and 1.049 V with Sparse).
+
+In the transient every node carries its devices' capacitance, and there the two solvers agree. The tone, offset, idle and clock-loss decks were therefore made to power the channel up from zero in their first microsecond and to start the transient from zero with uic, so that no operating point is solved. From that start the start-up deck at tt read 23.5 us, hand-over 22.2508 us after en and a mute common mode of 1.0245 V with KLU and 1.0246 V with Sparse. The start-up deck itself would have kept Sparse and its operating point: started from zero, with its inputs at their common mode only from t = 0 and not before the supplies rise, its mute common mode at ss with 0.8 V input common mode read 0.874 V, against the row's 0.90 V and 0.928 V from the operating point (the integrator inputs charge through Rin from t = 0 and start the mute at about 0.6 V in place of 0.67 V; a design that must start within 1 us of its input common mode would need a longer mute or a faster common-mode path).
 
 The cost was measured on the first 40 us of the efficiency deck at tt (start-up, mute, hand-over and 15 us of tone), four runs with Sparse and four with KLU side by side on the 8 cores, each run by ngspice on the deck that `signoff sim` wrote (its operating point as above, so the cost of the transient alone counts):
 
@@ -349,6 +351,8 @@ The cost was measured on the first 40 us of the efficiency deck at tt (start-up,
 | Sparse 1.3 | 191.0, 198.1, 187.7, 199.5 | 35,924 | 5,981, 2,138 | 115.7, 48.7, 13.5 |
 | KLU | 128.9, 143.6, 134.9, 147.5 | 32,941 | 5,639, 1,992 | 88.4, 22.2, 5.9 |
 
-KLU halves the factorisation and the solve, and the load falls with them, since each Newton iteration walks less memory while eight runs share the machine's 8 MB of cache: 28 % off each run. The same transient with jemalloc's transparent huge pages (thp:always) in place of its defaults took 50.6 to 54.5 s against 51.4 to 55.8 s for the first 10 us, four runs of each side by side, so memory pages are not the limit. A pure arithmetic loop ran at the same speed alone and eight side by side, where a channel run alone took 24.2 s for those 10 us and 51 to 56 s with eight side by side: the cost of eight side by side is the shared cache and memory.
+KLU halves the factorisation and the solve, and the load falls with them, since each Newton iteration walks less memory while eight runs share the machine's 8 MB of cache: 28 % off each run. A pure arithmetic loop ran at the same speed alone and eight side by side, where a channel run alone took 24.2 s for its first 10 us and 51 to 56 s with eight side by side, so the cost of eight side by side is the shared cache and memory; jemalloc's transparent huge pages (thp:always) and a single arena without thread caches changed nothing.
 
-The trigen_loop deck's step ceiling went from 5 to 10 ns: at tt it read 60.79 degrees against 60.82 with 94,488 accepted points against 173,255. The ripple tone now starts at phase 112 in place of 90, so that its first zero crossing comes 22.2 us into the record, just past the 20.8 us (30 degrees) that the record holds before a crossing, and the deck runs 220 us in place of 235 us.
+The clean-clone run of `.ci/run` at 3d8c1df, with KLU and the zero start in those decks, was green in 3,151 s (52.5 minutes) and 22,538 CPU s, its bench runs 21,738 s (ripple 4,912, efficiency 2,898, offset 2,553, start-up 2,512 with Sparse, power 2,468, agreement 1,659). No tone or clipping run returned to mute and no ripple run had a bad period. But its efficiency run at tt read 87.94 % and 0.65 % THD against 88.39 % and 0.16 % with Sparse, and its raw file shows why: at the clock's rising edge at 122.500 us the divider flop did not toggle, tri_clk held for a whole clock period, and two carrier periods were bad. No row judged that run's carrier periods, so the run passed, with a state that the circuit cannot reach in it (design review R9).
+
+Its cause is ngspice's step control at the clock edges, and it is the same with both solvers. After each breakpoint ngspice cuts the next step to a tenth of the time to the next breakpoint, so the clock's 1 ns ramp is crossed in steps of 0.1 to 0.2 ns. At 9 of the 240 rising edges of the efficiency run at tt (122.50, 156.25, 245.00, 247.50, 248.75, 268.75, 270.00, 290.00 and 291.25 us) the time point lands on the ramp's start without that cut, and the next step crosses 0.25 to 0.77 ns of the ramp at once. At those edges the time point sits exactly on the decimal instant, where at the others it sits one unit in the last place later; why ngspice then skips its cut is not settled. The same nine edges show it in the Sparse run at 94e071d and in the KLU run at 3d8c1df (which adds one at 135.00 us), so they follow the clock's floating-point instants, not the solver. With Sparse the flop toggled at all nine; with KLU it did not at 122.50 us. The divider's missed toggle in the clean-clone run at f9abd95 (above) came at 245.00 us, one of these edges. `.option minbreak=1e-15` changed nothing there. KLU is therefore not taken: its run is deterministic, so every CI run would carry that miss.
