@@ -161,7 +161,13 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        divider flop missed one toggle in a ripple run. A 140 us cut of the power deck at ss repeats
        the returns of its CI run to the nanosecond and shows each as the master latch of sel
        flipping while opaque, in the step where a comparator output starts to switch
-       (doc/failures.md, Bypass, and three returns taken apart), so the flip stays open.
+       (doc/failures.md, Bypass, and three returns taken apart), so the flip stays open. The
+       divider's missed toggles have a cause of their own: at nine fixed rising clock edges of a
+       tone run ngspice lands on the start of the clock's 1 ns ramp without its breakpoint cut
+       and crosses up to 0.77 ns of the ramp in one step. The miss at f9abd95 came at one of
+       them, and with the KLU solver the efficiency run at tt of 3d8c1df missed at another, so
+       KLU is not taken (doc/failures.md, The solver, and the clock edges that ngspice steps
+       across).
      - Rows mute_returns_efficiency, mute_returns_power, mute_returns_ripple and
        mute_returns_clipping (at most 0) on the runs of each tone bench, and the switching row;
        pending (handover_flip) while they fail.
@@ -175,8 +181,9 @@ its cost measured with short probes of the ripple deck, found seven more cases.
        clipping bench at ss alone, its rows first among the rows of our own, and then the bypass
        of unchanged devices, which takes a quarter off each tone run with the same figures.
      - ``.ci/run`` prints its elapsed time (2,450 s at f9abd95 and 2,603 s at d86179b, 3,563 s at
-       4c24662 before bypass);
-       the README gives each bench's CPU seconds.
+       4c24662 before bypass, 3,811 s at 94e071d with the model's, agreement and logic runs,
+       3,151 s at 3d8c1df with the KLU solver, which is not kept, and 3,929 s at b4b2ebc); the
+       README gives each bench's CPU seconds. Not met: 45 minutes (``ci_cpu`` in signoff/pending).
    * - R11
      - trigen_loop records 80 us after its 1 pC step and takes its final value from the last four
        periods, so a servo with about 21 degrees of margin reads 66 degrees.
@@ -251,11 +258,16 @@ period and by the tone's phase, found eight more cases.
        side, the same raw data to the bit), the mute is 15 clocks, the ripple record holds the
        tone's two zero crossings, whose windows of 30 degrees held the worst piece in all six
        ripple runs at 2926651, and the idle alternation at ss and ff is taken in the start-up
-       runs.
+       runs. The ripple tone then starts at phase 112 so that its deck runs 220 us, and the
+       bridge and trigen_loop benches take step ceilings of 0.5 and 20 ns. The KLU solver took a
+       sixth off the whole run but is not taken: its operating point is false where only gmin
+       ties a node down, and with the channel started from zero in its place the efficiency run
+       at tt missed a divider toggle (R9).
      - ``.ci/run`` prints its CPU seconds. The clean-clone run at 32a0f21 spent 16,675 s in
        its 124 bench runs (file times), about 140 minutes on two cores. The one at 2926651, with
        the model's, agreement and logic runs, took 7,751 s and 56,931 CPU s on a slower machine,
-       and the one at 94e071d 3,811 s and 27,607 CPU s on a machine of that kind. Not met:
+       and the one at 94e071d 3,811 s and 27,607 CPU s on a machine of that kind, the one at
+       b4b2ebc 3,929 s and 29,065 CPU s, with its unchanged offset runs a fifth slower. Not met:
        ``ci_cpu`` stands in signoff/pending with the attempts and these figures.
    * - R17
      - The start-up run at ff never settled: after hand-over the output's per-period mean

@@ -17,7 +17,7 @@ The integrator's feedback is a capacitive T (C1 = C2 = 41.7 pF, Rz = 48 kΩ), so
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 94e071d, that is one `signoff run signoff/torrent_bridge.toml` (SIGNOFF OPEN, with only the rows of signoff/pending open), except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says the project extracted it (Magic's extraction of the layout with its parallel fingers merged, doc/ota_layout.md). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
+Every figure below comes from the clean-clone run of `.ci/run` at commit b4b2ebc, that is one `signoff run signoff/torrent_bridge.toml` (SIGNOFF OPEN, with only the rows of signoff/pending open), except where a row names another run. The integrator OTA is its extracted layout (capacitance only, `make core`), and every other block is its schematic with estimated wire loads, ctrl as its synthesised standard cells extracted from the kit's layout. signoff's own table says "met on the schematic" for every row of this configuration, because the configuration is of kind models; the netlist that each run simulated is the source, and `build/signoff/torrent_bridge/netlists/ota.spice` begins with the line that says the project extracted it (Magic's extraction of the layout with its parallel fingers merged, doc/ota_layout.md). "tt" is the typical corner at the row's conditions, and "worst" is the worst over tt, ss and ff.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below comes from the clean-clone run of `.ci/run` at commit 94e071d
 | pout: output power, 2.7 V, full scale | ≥ 16 mW | 35.2 mW | 35.0 mW (ff) | met |
 | pout_thd: THD at that power | ≤ 1 % | 0.064 % | 0.084 % (ff) | met |
 | efficiency: 16 mW at 3.6 V | ≥ 75 % | 88.4 % | 87.0 % (ff) | met |
-| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.424, 0.411 | 0.437 (ff, -20 °C) | met |
+| ripple: slope ratio, 5.0 V, full scale, -20 and 85 °C, extracted OTA | ≤ 0.7 | 0.423, 0.411 | 0.441 (ff, -20 °C) | met |
 | switching: bad carrier periods, 5.0 V, -20 and 85 °C | 0 | 0, 0 | 0 | met |
 | offset: 10 mismatch samples | ≤ 20 mV | | 6.73 mV (sample 1) | met |
 | idle: 3.6 V, input shorted | ≤ 2.0 mW | 0.738 mW | (tt only) | met |
@@ -50,7 +50,7 @@ The level servo's phase margin comes from the overshoot of the per-period mean o
 
 ![receiver current over one 4 kHz period, and the integrator outputs against the triangle](doc/channel_tt.png)
 
-The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in the clean-clone run at 94e071d (extracted OTA, schematics elsewhere). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
+The plot is drawn by `scripts/plot_channel.py` from the raw file of the efficiency bench's tt run in the clean-clone run at b4b2ebc (extracted OTA, schematics elsewhere). The lower half shows two carrier periods at the tone's peak, where vop and von sit on either side of the triangle's centre and each bends at both outputs' edges.
 
 Rows of our own, from the design review, the block budgets and the pre-driver's budget, in the same run:
 
@@ -66,9 +66,9 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 | triangle_amplitude, -20 and 85 °C | 0.54 to 0.96 V | 0.725, 0.687 V | 0.541 V (ss, 85 °C) and 0.958 V (ff, -20 °C) | met |
 | triangle_slope_match: up against down | ≤ 2 % | 0.11, 0.01 % | 0.17 % (ss, 85 °C) | met |
 | triangle_slope_range: slope over 0.4 to 1.4 V | ≤ 2 % | 1.04, 1.38 % | 1.38 % (tt, 85 °C) | met |
-| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.14, 2.19 ns | 1.89, 2.00 ns (ff) | met |
+| dead_time_rise, dead_time_fall at 3.6 V | 1.5 to 4 ns | 2.13, 2.20 ns | 1.89, 2.01 ns (ff) | met |
 | bridge_overlap at 3.6 V | 0 ns | 0 | 0 | met |
-| dead_time_rise_battery, dead_time_fall_battery at 2.7 and 5.0 V | 1.5 to 4 ns | | 1.92, 1.89 ns (ff, 2.7 V) | met |
+| dead_time_rise_battery, dead_time_fall_battery at 2.7 and 5.0 V | 1.5 to 4 ns | | 1.92, 1.86 ns (ff, 2.7 V) | met |
 | bridge_overlap_battery at 2.7 and 5.0 V | 0 ns | 0 | 0 | met |
 | cmp_delay: 0.28 V/µs, 0.35 to 1.45 V CM, VDDA 1.71 V | ≤ 15 ns | 10.7 ns | 13.1 ns (ss) | met |
 | cmp_offset_035, _090, _145: offset sigma at 0.35, 0.9 and 1.45 V CM, 30 samples | ≤ 3 mV | 6.09, 4.02, 4.72 mV | | missed, pending |
@@ -106,7 +106,7 @@ Each bridge edge is placed at its pwm edge plus the delay of an ideal step with 
 
 The agreement bench runs the same block decks, the whole transistor channel at the corner's battery with a 4 kHz tone at the 16 mW level, and the model on the same tone. Each output is averaged over whole carrier periods and a sine fitted over half a tone period, 25 µs after the tone starts (doc/failures.md, Model and agreement).
 
-`make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md, which now holds the figures of the clean-clone run at 94e071d.
+`make thd-long` runs the long records on the model at tt and writes doc/model-results.md: THD+N against level and frequency, PSRR against frequency, THD against the spread of the bridge's edge error, and the idle noise estimated from .noise (benches/noise.sp, 60.8 µV rms from 20 Hz to 20 kHz, an estimate). `make budget` prints THD, PSRR, offset, noise and loss split across the blocks, each share from a named model run or bench, against the specification's row. `make datasheet` writes doc/datasheet.md, which now holds the figures of the clean-clone run at b4b2ebc.
 
 `make budget` at 717e71a, with the figures of the clean-clone run at 2926651 given to it as a values file, splits the model's -72.9 dB of THD at tt into -76.3 dB from the OTA's bandwidth, -82.6 dB from the bridge's edge error against current, -84.6 dB from the comparators and about -100 dB from each other group (power sum -74.9 dB). PSRR's worst sample (70.7 dB) is the feedback network's imbalance, with the OTA's offset against common mode at 81.4 dB. The output offset is 8.65 mV at three sigma from the OTA alone and 0.96 mV from the resistors, against 6.86 mV in the worst transistor sample, the idle noise estimate 60.8 µV rms (50.5 from the OTA, 33.8 from the resistors), and the loss at 16 mW 2.1 mW (idle 0.74, conduction 1.18, the rest 0.18) against the 5.33 mW that 75 % allows.
 
@@ -155,37 +155,39 @@ While working, one bench at one corner runs with `make bench BENCH=efficiency CO
 
 ## Simulation set-up and rate
 
-The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and writes build/sim/ngspice, a two-line script that runs it with jemalloc (Debian's libjemalloc2, which `.ci/run` installs) as its memory allocator, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. jemalloc takes about a quarter off each channel run with eight side by side, and a run writes the same raw data to the bit as with glibc's allocator (doc/failures.md, The allocator, the records and the mute). The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21, 2926651 and 94e071d returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up itself is unchanged, so it is not shown sound (handover_flip in signoff/pending).
+The benches run on the ngspice of Debian's package (44.2), with Gear integration, the bypass of unchanged devices, ngspice's default tolerances otherwise, and a 50 ns step ceiling in the channel decks. The idle and start-up decks tighten the truncation check to trtol = 2, since at the default of 7 one step could hold a comparator edge together with the bridge edge after it. ota_loop, ota_cm and trigen_loop turn bypass off, since with it the OTA's operating point can settle in a wrong state and the triangle's per-period mean wanders by up to 0.9 mV. `make sim` checks that this ngspice is built without the Newton predictor and writes build/sim/ngspice, a two-line script that runs it with jemalloc (Debian's libjemalloc2, which `.ci/run` installs) as its memory allocator, and CI, `make bench`, `make core` and `make crossings` put that folder first on PATH. jemalloc takes about a quarter off each channel run with eight side by side, and a run writes the same raw data to the bit as with glibc's allocator (doc/failures.md, The allocator, the records and the mute). The ngspice that this machine puts on PATH (ngspice 45) is built with the predictor, and with it, or with the trapezoidal rule, ctrl's flops and the watchdog's clk_ok fell into their other state after hand-over, a state that the circuit cannot reach (design review R9, doc/failures.md, The simulator build). On the set-up now used such a state was rare but not gone. Since ctrl stops every flop but the divider after hand-over and samples the comparators through a flop of its own, no tone or clipping run of the clean-clone runs at 32a0f21, 2926651, 94e071d and b4b2ebc returned to mute or missed a divider toggle, so switching and mute_returns_efficiency, _power, _ripple and _clipping are met. The set-up is not shown sound (handover_flip in signoff/pending): at nine fixed rising clock edges of a tone run ngspice lands on the start of the clock's 1 ns ramp without the step cut that follows a breakpoint and crosses up to 0.77 ns of the ramp in one step, and the divider's missed toggles at f9abd95 and, with the KLU solver, at 3d8c1df came at such edges (doc/failures.md, The solver, and the clock edges that ngspice steps across).
 
-Each tone record is the mute (hand-over at about 24 µs, 27.5 µs at ss), the tone from zero at 25 µs and one 4 kHz period from 25 µs after it, so the efficiency, power and clipping benches run 301 µs. The ripple bench starts its tone at its peak at 25 µs, since its worst pieces lie within about 25° of the tone's zero crossings (the clean-clone runs at 2926651), and its record runs from 25 µs after the tone starts to 30° of the tone past the second zero crossing, so it runs 235 µs and holds both crossings with the tone's negative peak. Offset and idle take 20 carrier periods from 10 µs after hand-over (87 and 90 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 112 µs, which holds the same idle record after its hand-over, so that the idle_alternation rows at ss and ff take the start-up runs and the idle bench runs at tt alone.
+Each tone record is the mute (hand-over at about 24 µs, 27.5 µs at ss), the tone from zero at 25 µs and one 4 kHz period from 25 µs after it, so the efficiency, power and clipping benches run 301 µs. The ripple bench starts its tone at phase 112° at 25 µs, since its worst pieces lie within about 25° of the tone's zero crossings (the clean-clone runs at 2926651), so that its first zero crossing comes 22.2 µs into a record that runs from 25 µs after the tone starts to 30° of the tone past the second zero crossing: it runs 220 µs and holds both crossings with the tone's negative peak. Offset and idle take 20 carrier periods from 10 µs after hand-over (87 and 90 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 112 µs, which holds the same idle record after its hand-over, so that the idle_alternation rows at ss and ff take the start-up runs and the idle bench runs at tt alone.
 
-The clean-clone run of `.ci/run` at commit 94e071d (empty HOME, `CI=true`, 8 cores) took 3,811 s (63 minutes 31 seconds) and 27,607 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 3,391 s and its fault runs 345 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 26,841 s:
+The clean-clone run of `.ci/run` at commit b4b2ebc (empty HOME, `CI=true`, 8 cores) took 3,929 s (65 minutes 29 seconds) and 29,065 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 3,665 s and its fault runs 172 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 28,595 s:
 
 | Bench | Runs | Seconds, all runs | Longest run |
 |---|---|---|---|
-| ripple | 6 | 7,059 | 1,624 (ff_temp_-20_vbat_5.0) |
-| efficiency | 3 | 3,500 | 1,178 (tt_vbat_3.6) |
-| offset | 10 | 3,474 | 380 (tt_sample_4) |
-| power | 3 | 3,278 | 1,116 (ss_vbat_2.7) |
-| startup | 4 | 2,345 | 624 (ss) |
-| agreement | 3 | 2,081 | 743 (ff) |
-| trigen_loop | 3 | 710 | 251 (tt) |
-| bridge | 9 | 670 | 92 (ss_vbat_3.6) |
-| model | 31 | 657 | 35 (ss_vbat_3.6_sample_7) |
-| clipping | 1 | 608 | 608 (ss_vbat_2.7) |
-| idle | 1 | 578 | 578 (tt_vbat_3.6) |
-| centre | 30 | 494 | 21 (tt_sample_3) |
-| clkstop | 2 | 490 | 258 (ff) |
-| trigen | 6 | 348 | 86 (tt_temp_85) |
-| logic_flow | 1 | 170 | 170 (tt) |
-| cmp_offset | 30 | 125 | 5 (tt_sample_4) |
-| cmp_delay | 3 | 122 | 41 (ff_vdd_1.71) |
-| sequence | 2 | 72 | 36 (ss_vbat_5.0) |
-| logic_bench | 1 | 31 | 31 (tt) |
-| ota_cm | 6 | 26 | 5 (ff_temp_85_vdd_1.71) |
-| ota_loop | 3 | 3 | 1 (tt) |
-| all | 158 | 26,841 | |
+| ripple | 6 | 7,228 | 1,707 (ff_temp_-20_vbat_5.0) |
+| offset | 10 | 4,273 | 513 (tt_sample_2) |
+| efficiency | 3 | 3,979 | 1,388 (ff_vbat_3.6) |
+| power | 3 | 3,852 | 1,364 (ff_vbat_2.7) |
+| startup | 4 | 2,412 | 698 (ff) |
+| agreement | 3 | 2,133 | 775 (ff) |
+| model | 31 | 718 | 39 (tt_vbat_3.6_sample_6) |
+| clipping | 1 | 612 | 612 (ss_vbat_2.7) |
+| centre | 30 | 592 | 27 (tt_sample_21) |
+| idle | 1 | 569 | 569 (tt_vbat_3.6) |
+| trigen_loop | 3 | 518 | 204 (ff) |
+| clkstop | 2 | 425 | 229 (ff) |
+| bridge | 9 | 306 | 46 (tt_vbat_2.7) |
+| trigen | 6 | 299 | 61 (ff_temp_85) |
+| cmp_delay | 3 | 184 | 87 (ff_vdd_1.71) |
+| logic_flow | 1 | 161 | 161 (tt) |
+| cmp_offset | 30 | 149 | 6 (tt_sample_14) |
+| sequence | 2 | 108 | 66 (ff_vbat_5.0) |
+| logic_bench | 1 | 39 | 39 (tt) |
+| ota_cm | 6 | 33 | 8 (tt_temp_-20_vdd_1.71) |
+| ota_loop | 3 | 5 | 2 (tt) |
+| all | 158 | 28,595 | |
 
-The run at 2926651, on a machine of the same kind, took 7,751 s and 56,931 CPU s, 55,958 s of them in 160 bench runs. Three changes halved it (doc/failures.md, The allocator, the records and the mute): ngspice now runs with jemalloc as its allocator, which alone took about a quarter off each channel run with eight side by side and gives the same raw data to the bit; the mute is 15 clocks in place of 24, so every channel run is 11 µs shorter; and the ripple record holds the tone's two zero crossings in place of a whole period, while the idle alternation at ss and ff comes from the start-up runs, so the idle bench runs at tt alone. The 13 tone and clipping records took 14,445 s of this run, against 31,403 s at 2926651.
+Against the run at 94e071d (3,811 s and 27,607 CPU s, 26,841 s in the same 158 runs) this run had a shorter ripple deck (220 µs in place of 235 µs) and coarser step ceilings in the bridge bench (0.5 ns) and trigen_loop (20 ns), which halved the bridge bench and took its fault runs from 345 s to 172 s, yet it took longer: the offset runs, whose deck did not change, took 4,273 s against 3,474 s, so this machine ran about a fifth more slowly that hour. The machine's load moves these figures by a tenth or more (a second run of the same commit at 5498e88 took 4,253 s against 3,811 s). The run at 2926651, on a machine of the same kind, took 7,751 s and 56,931 CPU s; jemalloc as ngspice's allocator, a mute of 15 clocks and the ripple record that holds the tone's two zero crossings halved it at 94e071d (doc/failures.md, The allocator, the records and the mute).
+
+The KLU solver took about a sixth off the whole run: the clean-clone run at 3d8c1df, with KLU in the channel decks and those decks started from zero, took 3,151 s (52.5 minutes) and 22,538 CPU s. It is not taken, since its efficiency run at tt missed a divider toggle at a clock edge where ngspice crosses the clock's ramp in one step, a state that the circuit cannot reach (doc/failures.md, The solver, and the clock edges that ngspice steps across).
 
 The run is still over the specification's aim of 30 minutes and the 45 minutes on 8 cores, and over the 12,000 CPU seconds that a two-core machine allows in CI's 120 minutes, and it stands in signoff/pending (ci_cpu). Each ngspice process holds 535 MB, since the kit's models give every transistor a model of its own, and a run's time follows its transistor count (doc/failures.md, Where a channel run's time goes).

@@ -31,7 +31,7 @@ torrent-bridge is a filterless class-D earpiece driver for SKY130. It drives a 3
 
 ## Results
 
-Every figure comes from the clean-clone run of .ci/run at 94e071d. The corners are tt (1.8 V, 27 °C), ss (1.71 V, -20 °C, high resistance and capacitance) and ff (1.89 V, 85 °C, low resistance and capacitance), each at its own battery (3.6, 2.7 and 5.0 V) unless the row names one. The integrator OTA is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Mismatch rows give the worst of their fixed-seed samples.
+Every figure comes from the clean-clone run of .ci/run at b4b2ebc. The corners are tt (1.8 V, 27 °C), ss (1.71 V, -20 °C, high resistance and capacitance) and ff (1.89 V, 85 °C, low resistance and capacitance), each at its own battery (3.6, 2.7 and 5.0 V) unless the row names one. The integrator OTA is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. Mismatch rows give the worst of their fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Worst | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure comes from the clean-clone run of .ci/run at 94e071d. The corners a
 | pout: Output power into 32 ohm and 100 uH at 2.7 V, full-scale 4 kHz | ≥ 16 mW | 35.2 | 35.4 | 35 | 35 (ff vbat=2.7) | schematic, extracted OTA | met |
 | pout_thd: THD at that output power, harmonics to 20 kHz | ≤ 1.0 % | 0.0635 | 0.0808 | 0.0839 | 0.0839 (ff vbat=2.7) | schematic, extracted OTA | met |
 | efficiency: Fundamental load power over battery and VDDA power, 16 mW at 3.6 V | ≥ 75 % | 88.4 | 89.6 | 87 | 87 (ff vbat=3.6) | schematic, extracted OTA | met |
-| ripple: Integrator ripple slope over triangle slope, 5.0 V, full-scale 4 kHz, extracted OTA | ≤ 0.7 | 0.424 | 0.415 | 0.437 | 0.437 (ff temp=-20 vbat=5.0) | schematic, extracted OTA | met |
+| ripple: Integrator ripple slope over triangle slope, 5.0 V, full-scale 4 kHz, extracted OTA | ≤ 0.7 | 0.423 | 0.418 | 0.441 | 0.441 (ff temp=-20 vbat=5.0) | schematic, extracted OTA | met |
 | offset: Differential output DC offset, untrimmed, fixed-seed mismatch samples | ≤ 20 mV | 6.73 |  |  | 6.73 (tt sample 1) | schematic, extracted OTA | met |
 | idle: Idle power from battery and VDDA at 3.6 V, input shorted | ≤ 2.0 mW | 0.738 |  |  | 0.738 (tt vbat=3.6) | schematic, extracted OTA | met |
 | startup: Power-up to a settled, correctly switching output, input shorted | ≤ 200 us | 23.5 | 23.5 | 23.5 | 23.5 (ss) | schematic, extracted OTA | met |
@@ -66,7 +66,7 @@ THD+N, efficiency and PSRR come from the real-number model with the block parame
 ![datasheet_efficiency.png](datasheet_efficiency.png)
 ![datasheet_psrr.png](datasheet_psrr.png)
 
-The start-up waveform comes from the start-up run at tt of the clean-clone run of .ci/run at 94e071d.
+The start-up waveform comes from the start-up run at tt of the clean-clone run of .ci/run at b4b2ebc.
 
 ![start-up](datasheet_startup.png)
 

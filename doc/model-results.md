@@ -1,6 +1,6 @@
 # Model results
 
-*Written by `make thd-long` (torrentmeas/long.py) at 94e071d with uncommitted changes; the numbers are also in model-results.csv.*
+*Written by `make thd-long` (torrentmeas/long.py) at b4b2ebc with uncommitted changes; the numbers are also in model-results.csv.*
 
 These are long records on the real-number model (`make model`) with the block parameters of the typical corner, 3.6 V, from signoff sim of the model bench at tt. The model has no noise, so its THD+N is the distortion and the modulator's in-band residue from 20 Hz to 20 kHz. Every record starts 200 µs after its tone and holds one whole period of the load current.
 
