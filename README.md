@@ -116,7 +116,7 @@ The logic has three checks, each a command bench with no corners. `logic_bench` 
 
 While en is low trigen holds tri at VREF, inside the watchdog's window, and holds the window detector's low side near its operating point, so clk_ok reads high and stays high as the bias starts. When en rises, bias and trigen start and the triangle runs centred in its window. The OTA's common-mode feedback holds the integrators' outputs on tri_cm, the triangle's own mean, so a triangle that mismatch has moved off VREF leaves the bridges' duty at 50 %. ctrl then synchronises the start and mutes for 7.5 carrier periods (15 clocks, 18.75 µs; with the synchroniser and the agreement, hand-over comes about 22 µs after en, 2.4 time constants of the OTA input common mode, whose rest settles after hand-over under the same pattern). In mute both bridges switch in phase at 50 % duty, timed as the comparators would be at zero input, so the receiver sees no carrier current and the OTA inputs settle at their operating point of (VBAT/2 + 2 · 0.9 V)/3. During mute, hold puts 500 kΩ across each integrator, so an OTA offset or a DC input cannot wind it up. Past full scale, a clamp from each integrator output into its summing node stops the integrator from winding up to the rail. After the mute count ctrl hands pwm to the comparators at a triangle vertex, once both comparators agreed with the mute pattern at the vertex before, and releases hold at the same edge. The agreement goes through a flop of its own, since with a signal present a comparator edge can fall on the sampling edge. From then on a clock gate stops every flop of ctrl but the divider. With a large signal present at enable the comparators agree only near the signal's zero crossings, so hand-over can wait up to half a signal period.
 
-en low drops run at once, and so does clk_ok low, which trigen asserts 2 to 5 µs after the clock stops. With run low, or with VDDA below the VDDA-good threshold (1.09 to 1.52 V over the crossings in doc/crossings.md, moving with VBAT and without hysteresis), each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
+en low drops run at once, and so does clk_ok low. trigen pulls clk_ok low once the triangle, left ramping by the stopped clock, runs from its last vertex out of the watchdog's window at about VREF ± 0.65 V, so the delay scales with the triangle's resistor and capacitor and depends on which way the held ramp runs. The clock_watchdog row asks for at most 10 µs after the clock stops and reads 2.58 µs at ss in the run above, and `make crossings` at 2566492 read it as short as 1.694 µs after the last edge of tri_clk, on a rising held ramp at ss_rc_low (doc/crossings.md, trigen bench, schematic). A gap of that length between clock edges, which is less than the 2.5 µs that one missing edge leaves, can therefore already drop clk_ok, which resets ctrl's synchroniser and takes the channel back through start-up and mute. With run low, or with VDDA below the VDDA-good threshold (1.09 to 1.52 V over the crossings in doc/crossings.md, moving with VBAT and without hysteresis), each pre-driver holds its low side on, so both outputs sit at pgnd with no current in the receiver.
 
 ## Blocks
 
