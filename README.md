@@ -56,7 +56,7 @@ Rows of our own, from the design review, the block budgets and the pre-driver's 
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 2.1e-7 mA (ff) | met |
+| sequence_current: VBAT up, VDDA off (ss, ff) | ≤ 1 mA | | 2.0e-7 mA (ff, clean-clone run at d0ea6fa) | met |
 | clock_loss_current: 15 to 20 µs after the clock stops (ss, ff) | ≤ 1 mA | | 0.149 mA (ff) | met |
 | clock_watchdog: clock stop to clk_ok low (ss, ff) | ≤ 10 µs | | 2.58 µs (ss) | met |
 | mute_common_mode: lowest OTA input CM in mute | ≥ 0.90 V | 1.049 V | | met |
@@ -159,34 +159,34 @@ The benches run on the ngspice of Debian's package (44.2), with Gear integration
 
 Each tone record is the mute (hand-over at about 24 µs, 27.5 µs at ss), the tone from zero at 25 µs and one 4 kHz period from 25 µs after it, so the efficiency, power and clipping benches run 301 µs. The ripple bench starts its tone at phase 112° at 25 µs, since its worst pieces lie within about 25° of the tone's zero crossings (the clean-clone runs at 2926651), so that its first zero crossing comes 22.2 µs into a record that runs from 25 µs after the tone starts to 30° of the tone past the second zero crossing: it runs 220 µs and holds both crossings with the tone's negative peak. Offset and idle take 20 carrier periods from 10 µs after hand-over (87 and 90 µs in all), and the start-up bench powers the channel up from zero (VBAT from 2 to 8 µs, VDDA from 10 to 16 µs, en at 24 µs) and runs 112 µs, which holds the same idle record after its hand-over, so that the idle_alternation rows at ss and ff take the start-up runs and the idle bench runs at tt alone.
 
-The clean-clone run of `.ci/run` at commit b4b2ebc (empty HOME, `CI=true`, 8 cores) took 3,929 s (65 minutes 29 seconds) and 29,065 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 3,665 s and its fault runs 172 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 28,595 s:
+The clean-clone run of `.ci/run` at commit d0ea6fa (empty HOME, `CI=true`, 8 cores) took 2,944 s (49 minutes 4 seconds) and 20,600 CPU s, and ended green: SIGNOFF PASS for signoff/ota.toml and SIGNOFF OPEN for signoff/torrent_bridge.toml with only the rows of signoff/pending open. Its spec check took 2,721 s and its fault runs 136 s. Its runs, in seconds of one core each (each run is one process on one thread, eight side by side, timed from the file times of its run folder), add up to 20,193 s:
 
 | Bench | Runs | Seconds, all runs | Longest run |
 |---|---|---|---|
-| ripple | 6 | 7,228 | 1,707 (ff_temp_-20_vbat_5.0) |
-| offset | 10 | 4,273 | 513 (tt_sample_2) |
-| efficiency | 3 | 3,979 | 1,388 (ff_vbat_3.6) |
-| power | 3 | 3,852 | 1,364 (ff_vbat_2.7) |
-| startup | 4 | 2,412 | 698 (ff) |
-| agreement | 3 | 2,133 | 775 (ff) |
-| model | 31 | 718 | 39 (tt_vbat_3.6_sample_6) |
-| clipping | 1 | 612 | 612 (ss_vbat_2.7) |
-| centre | 30 | 592 | 27 (tt_sample_21) |
-| idle | 1 | 569 | 569 (tt_vbat_3.6) |
-| trigen_loop | 3 | 518 | 204 (ff) |
-| clkstop | 2 | 425 | 229 (ff) |
-| bridge | 9 | 306 | 46 (tt_vbat_2.7) |
-| trigen | 6 | 299 | 61 (ff_temp_85) |
-| cmp_delay | 3 | 184 | 87 (ff_vdd_1.71) |
-| logic_flow | 1 | 161 | 161 (tt) |
-| cmp_offset | 30 | 149 | 6 (tt_sample_14) |
-| sequence | 2 | 108 | 66 (ff_vbat_5.0) |
-| logic_bench | 1 | 39 | 39 (tt) |
-| ota_cm | 6 | 33 | 8 (tt_temp_-20_vdd_1.71) |
-| ota_loop | 3 | 5 | 2 (tt) |
-| all | 158 | 28,595 | |
+| ripple | 6 | 4,335 | 997 (ff_temp_-20_vbat_5.0) |
+| offset | 10 | 3,004 | 344 (tt_sample_9) |
+| efficiency | 3 | 2,662 | 947 (ff_vbat_3.6) |
+| power | 3 | 2,431 | 928 (ss_vbat_2.7) |
+| startup | 4 | 2,364 | 652 (ss) |
+| agreement | 3 | 1,936 | 691 (ff) |
+| clipping | 1 | 661 | 661 (ss_vbat_2.7) |
+| idle | 1 | 520 | 520 (tt_vbat_3.6) |
+| model | 31 | 432 | 16 (ss_vbat_3.6_sample_7) |
+| clkstop | 2 | 389 | 197 (ff) |
+| centre | 30 | 349 | 16 (tt_sample_21) |
+| trigen_loop | 3 | 235 | 84 (ss) |
+| trigen | 6 | 209 | 40 (ff_temp_-20) |
+| bridge | 9 | 204 | 25 (ff_vbat_3.6) |
+| logic_flow | 1 | 124 | 124 (tt) |
+| cmp_delay | 3 | 109 | 38 (ff_vdd_1.71) |
+| cmp_offset | 30 | 93 | 4 (tt_sample_5) |
+| sequence | 2 | 78 | 46 (ff_vbat_5.0) |
+| logic_bench | 1 | 30 | 30 (tt) |
+| ota_cm | 6 | 25 | 4 (ff_temp_85_vdd_1.71) |
+| ota_loop | 3 | 3 | 1 (tt) |
+| all | 158 | 20,193 | |
 
-Against the run at 94e071d (3,811 s and 27,607 CPU s, 26,841 s in the same 158 runs) this run had a shorter ripple deck (220 µs in place of 235 µs) and coarser step ceilings in the bridge bench (0.5 ns) and trigen_loop (20 ns), which halved the bridge bench and took its fault runs from 345 s to 172 s, yet it took longer: the offset runs, whose deck did not change, took 4,273 s against 3,474 s, so this machine ran about a fifth more slowly that hour. The machine's load moves these figures by a tenth or more (a second run of the same commit at 5498e88 took 4,253 s against 3,811 s). The run at 2926651, on a machine of the same kind, took 7,751 s and 56,931 CPU s; jemalloc as ngspice's allocator, a mute of 15 clocks and the ripple record that holds the tone's two zero crossings halved it at 94e071d (doc/failures.md, The allocator, the records and the mute).
+d0ea6fa changes only the README against b4b2ebc, so it ran the same circuits, benches and decks. Each figure it printed for the two Results tables reads as they give it to the digits shown, but for sequence_current, which had been left at its reading from the run at 32a0f21 (2.1e-7 mA) and now names d0ea6fa. The clean-clone run at b4b2ebc took 3,929 s and 29,065 CPU s (28,595 s in the same 158 runs, with the ripple runs at 7,228 s and the offset runs at 4,273 s), so the machine's load alone moved the whole run by a third between these two runs. Against the run at 94e071d (3,811 s and 27,607 CPU s, 26,841 s in the same 158 runs) the run at b4b2ebc had a shorter ripple deck (220 µs in place of 235 µs) and coarser step ceilings in the bridge bench (0.5 ns) and trigen_loop (20 ns), which halved the bridge bench and took its fault runs from 345 s to 172 s, yet it took longer: the offset runs, whose deck did not change, took 4,273 s against 3,474 s, so this machine ran about a fifth more slowly that hour. The machine's load moves these figures by a tenth or more (a second run of the same commit at 5498e88 took 4,253 s against 3,811 s). The run at 2926651, on a machine of the same kind, took 7,751 s and 56,931 CPU s; jemalloc as ngspice's allocator, a mute of 15 clocks and the ripple record that holds the tone's two zero crossings halved it at 94e071d (doc/failures.md, The allocator, the records and the mute).
 
 The KLU solver took about a sixth off the whole run: the clean-clone run at 3d8c1df, with KLU in the channel decks and those decks started from zero, took 3,151 s (52.5 minutes) and 22,538 CPU s. It is not taken, since its efficiency run at tt missed a divider toggle at a clock edge where ngspice crosses the clock's ramp in one step, a state that the circuit cannot reach (doc/failures.md, The solver, and the clock edges that ngspice steps across).
 
